@@ -1,0 +1,56 @@
+KIT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS    := $(KIT)/spice/sky130_fd_sc_hd.spice
+PYTHON   ?= python3
+BUILD    := build
+
+# The functional benches run a shortened refresh period so that a timed pass falls inside a 2 us sleep.
+BENCH_REFRESH := 29
+
+.PHONY: all rtl synth stimuli tables sizing test clean
+
+all: rtl synth stimuli
+
+# RTL FOR D_COSIM
+rtl: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_bench.vvp
+
+$(BUILD)/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer.REFRESH_CYCLES=300 -s tapram_sequencer \
+	  -o $@ $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+
+$(BUILD)/sequencer_bench.vvp: rtl/sequencer.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer.REFRESH_CYCLES=$(BENCH_REFRESH) -s tapram_sequencer \
+	  -o $@ $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+
+# SYNTHESIS TO KIT CELLS
+synth: $(BUILD)/sequencer_gates.spice
+
+$(BUILD)/sequencer_gates.json: rtl/sequencer.sv flow/synth.tcl
+	@mkdir -p $(BUILD)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) BLACKBOX=$(KIT)/verilog/sky130_fd_sc_hd__blackbox.v REFRESH_CYCLES=300 OUT=$(BUILD)/sequencer_gates \
+	  yosys -q -l $(BUILD)/synth.log -c flow/synth.tcl
+
+$(BUILD)/sequencer_gates.spice: $(BUILD)/sequencer_gates.json tapram/netlist.py
+	$(PYTHON) -m tapram.netlist $< $@ --library $(CELLS)
+
+# BENCH STIMULI
+stimuli: $(BUILD)/stimuli/access.vec
+
+$(BUILD)/stimuli/access.vec: tapram/stimulus.py
+	$(PYTHON) -m tapram.stimulus $(BUILD)/stimuli
+
+# TABLES AND SIZING
+tables:
+	$(PYTHON) -m tapram.tables
+
+sizing:
+	for script in tapram/sizing/[a-z]*.py; do $(PYTHON) -m tapram.sizing.$$(basename $$script .py) || exit 1; done
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

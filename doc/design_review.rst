@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (R2-1 and R2-2). Every fix below is in the design. The last column names the run that covers the finding, or says that the run is still open; open runs are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In sleep a PMOS clamp held WBL at vdd while the gated write driver's output PMOS conducted from WBL into the collapsed vvdd, about 1 mW in all and vvdd never reaching 0.
+     - serious
+     - The WBL last stage is an always-on NAND2 of iso_b and the gated data (``tapram_aon``). No PMOS joins a node held at vdd in sleep to vvdd, and every PMOS body of the gated blocks is on vdd.
+     - wake bench: vvdd below 50 mV and every WBL within 50 mV of vdd before the wake, at every corner. sleep_power at tt.
+   * - DR2
+     - WBL returned high at the end of the write pulse while the slower WWL was still falling, so a written 0 was lifted at sf_cold.
+     - serious
+     - ``wphase`` holds WBL data until the next rising clock edge.
+     - pattern bench: the highest WWL at any WBL rise must be below 200 mV (``wwl_at_wbl_rise_mv``), at every corner.
+   * - DR3
+     - The RWL enable opened before the old row's decode had fallen, so the old row discharged bitlines and fired the replica early.
+     - serious
+     - A dummy decode row driven by a toggling sequencer flop. The RWL enable opens only when its output differs from its own value latched while clk was low.
+     - margin bench reads each value right after a read of the opposite data through the decoder. The functional benches set the sequencer's output delay to the kit flop's clock-to-Q.
+   * - DR4
+     - Refresh followed user activity, not row age, so rows could reach 50 us with ready high.
+     - serious
+     - The timer runs in every mode and restarts at each pass. A pass is due at expiry and after every wake, uses idle cycles while awake and runs at sleep entry before gating.
+     - In the RTL. The row-age scoreboard of the logic bench is not built yet (pending).
+   * - DR5
+     - An access sampled with sleep_n low met the word-line clamps and was half written.
+     - serious
+     - The access sampled with sleep_n low completes. iso rises at the edge after its write pulse and the header turns off one cycle later.
+     - pattern bench drops sleep_n on the sixteenth swap of each pattern and reads that row after the wake, at every corner.
+   * - DR6
+     - Clocking a 9-bit timer and the FSM in sleep cost about 13 uW against a 15 uW sleep budget.
+     - serious
+     - A ripple timer whose first stage alone sees clk, the sleep_n sampler, and one kit clock gate in front of every other flop.
+     - sleep_power prints the synthesized sequencer's own power over 20 gated cycles (``p_sequencer_gated_uw``) at transistor level.
+   * - DR7
+     - No run checked data after a refresh write-back, and the first refresh read could precharge from a rail still at 80 % of vdd.
+     - serious
+     - One precharge cycle after iso falls before the first refresh read. The refresh period is a module parameter, 29 cycles in the functional benches.
+     - pattern bench, with timed passes inside the sleeps (``timed_passes``). sleep_power reads every row back after the wake.
+   * - DR8
+     - Decks without tmax and a full 15 us sleep at transistor level cost far more CPU than planned.
+     - serious
+     - Every deck sets tstep and tmax. sleep_power composes one pass and one header turn-on over 15 us with 20 gated cycles.
+     - CPU table in the README.
+   * - DR9
+     - Two replica columns on one bitline doubled its load, so the strobe came at a data fall of vdd/2.
+     - minor
+     - The two replica cells of a row are mirrored about one shared drain on a bitline of data length.
+     - access bench at every corner. The margin bench prints the fallen level of a data 1 at the strobe.
+   * - DR10
+     - The wake budget missed the wait for the edge that samples pgood.
+     - minor
+     - Budget corrected to about 262 ns. The 150 ns stretch stays printed as unmet.
+     - wake bench raises sleep_n just after a clock edge and fails on any wrong read at or after ready.
+   * - DR11
+     - With sleep_n high from power-up, a random ready flop could be 1 while the header is off.
+     - minor
+     - ready is the AND of its flop and the sampled pgood. The power-up wake clears every state register.
+     - In the RTL. The seeded power-up cases of the logic bench are not built yet (pending).
+   * - DR12
+     - Bottom-up, active power is about 160 uW and access about 10.8 ns at ss_cold.
+     - minor
+     - Budgets corrected, no design change.
+     - active_power and access rows.
+   * - R2-1
+     - Replica cells were only ever rewritten with a 1 over a 1, so in weak inversion they outgrew a freshly written 1 (about 160 mV after 1,000 accesses at ss_cold, or at once after a supply fall) and strobed too early.
+     - serious
+     - ``rep_x`` drives the replica WBL low for the first part of every write pulse, so each replica 1 is written from a 0.
+     - margin bench starts the replica storage nodes at their 1.98 V level.
+   * - R2-2
+     - Repeated short sleeps restarted the refresh at row 0, so rows 13 to 15 were never refreshed and reached about 25 us with ready high.
+     - serious
+     - A pass covers 16 rows from the row after the last one refreshed, wrapping round. The wake does not clear that counter, except the first wake after power-up.
+     - In the RTL. The logic bench's scoreboard case is not built yet (pending).

@@ -1,0 +1,32 @@
+"""Active power of the active_power bench, averaged over the second round-robin pass."""
+
+import numpy as np
+
+from tapram import measure, raw, stimulus
+from tapram.benches import common
+
+
+def average_power(time, current, vdd, start, stop):
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise measure.MeasureError("the averaging window holds too few points")
+    return vdd * np.trapezoid(-current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def main():
+    vdd, waves, program = common.supply(), common.waves(), stimulus.active_power()
+    common.check_reads(common.reads(program, waves, vdd))
+    time = waves["time"]
+    swaps = [index for index, cycle in enumerate(program.cycles) if cycle.we and cycle.re]
+    start, stop = program.edge(swaps[16]), program.edge(swaps[-1] + 1)
+    total = average_power(time, waves["i(vsupply)"], vdd, start, stop)
+    logic = average_power(time, waves["i(vsequencer)"], vdd, start, stop)
+    print(f"p_sequencer_active_uw = {logic * 1e6:.3f}")
+    print(f"p_active_uw = {total * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, raw.RawError) as error:
+        common.fail(str(error))

@@ -1,0 +1,39 @@
+"""Bit errors of the pattern bench, and the write-bitline check against the far-end write word line."""
+
+from tapram import measure, raw, stimulus
+from tapram.benches import common
+
+
+def main():
+    vdd, waves, program = common.supply(), common.waves(), stimulus.pattern()
+    time = waves["time"]
+    found = common.reads(program, waves, vdd)
+    for index, edge, was_ready, _, _ in found:
+        if not was_ready:
+            common.fail(f"the access of cycle {index} at {edge * 1e9:.1f} ns was issued while ready was low")
+    checked = [(word, expected) for _, _, _, word, expected in found if expected is not None]
+    errors = sum(bin(word ^ expected).count("1") for word, expected in checked)
+
+    # WBL MUST NOT RISE WHILE A WRITE WORD LINE IS OPEN
+    wwl = [raw.wave(waves, f"xmacro.xcore.wwl{row}") for row in range(16)]
+    worst = 0.0
+    for bit in range(16):
+        for rise in measure.crossings(time, raw.wave(waves, f"xmacro.xcore.wbl{bit}"), 0.1 * vdd, "rise"):
+            worst = max(worst, max(measure.level_at(time, line, rise) for line in wwl))
+    print(f"wwl_at_wbl_rise_mv = {worst * 1e3:.2f}")
+    if worst >= 0.2:
+        common.fail(f"a write word line is at {worst * 1e3:.0f} mV when a write bitline rises, not below 200 mV")
+
+    # SLEEPS THAT HOLD A TIMED PASS
+    sleep_n, header = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.hdr_en")
+    timed = [when for when in measure.crossings(time, header, vdd / 2, "rise") if measure.level_at(time, sleep_n, when) < vdd / 2]
+    print(f"timed_passes = {len(timed)}")
+    print(f"bits_checked = {16 * len(checked)}")
+    print(f"bit_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, raw.RawError) as error:
+        common.fail(str(error))

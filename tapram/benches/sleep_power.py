@@ -1,0 +1,60 @@
+"""Sleep power of the sleep_power bench: one pass and one header turn-on every 15 us, plus gated power."""
+
+import numpy as np
+
+from tapram import measure, raw, stimulus
+from tapram.benches import common
+from tapram.benches.active_power import average_power
+
+REFRESH_PERIOD = 15e-6
+GATED_CYCLES = 20
+
+
+def energy(time, current, vdd, start, stop):
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 10:
+        raise measure.MeasureError("the energy window holds too few points")
+    return vdd * np.trapezoid(-current[window], time[window])
+
+
+def main():
+    vdd, waves, program = common.supply(), common.waves(), stimulus.sleep_power()
+    common.check_reads(common.reads(program, waves, vdd))
+    time = waves["time"]
+    supply, logic = waves["i(vsupply)"], waves["i(vsequencer)"]
+    header, iso = raw.wave(waves, "xmacro.hdr_en"), raw.wave(waves, "xmacro.iso")
+    sleep_n, rail = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.xcore.vvdd")
+
+    # ENTRY PASS: from the edge after the last swap to the header turning off
+    entry = max(index for index, cycle in enumerate(program.cycles) if cycle.we)
+    start = program.edge(entry + 1)
+    off = measure.first_crossing(time, header, vdd / 2, "fall", start)
+    pass_energy = energy(time, supply, vdd, start, off)
+
+    # GATED CYCLES: after the rail has discharged, before the wake
+    wake = measure.last_crossing(time, sleep_n, vdd / 2, "rise")
+    gated_stop = program.edge(int(wake / stimulus.PERIOD) - 1)
+    gated_start = gated_stop - GATED_CYCLES * stimulus.PERIOD
+    if measure.level_at(time, rail, gated_start) > 0.05 or measure.level_at(time, iso, gated_start) < vdd / 2:
+        common.fail("the periphery is not yet gated where the gated cycles start")
+    gated = average_power(time, supply, vdd, gated_start, gated_stop)
+    gated_logic = average_power(time, logic, vdd, gated_start, gated_stop)
+
+    # HEADER TURN-ON: from hdr_en rising at the wake to the rail settled
+    turn_on = measure.first_crossing(time, header, vdd / 2, "rise", wake - 1e-9)
+    settled = measure.first_crossing(time, rail, 0.97 * vdd, "rise", turn_on)
+    turn_on_energy = energy(time, supply, vdd, turn_on, settled + stimulus.PERIOD) - gated * (settled + stimulus.PERIOD - turn_on)
+
+    total = (pass_energy + turn_on_energy) / REFRESH_PERIOD + gated
+    print(f"e_pass_pj = {pass_energy * 1e12:.3f}")
+    print(f"e_turn_on_pj = {turn_on_energy * 1e12:.3f}")
+    print(f"p_gated_uw = {gated * 1e6:.4f}")
+    print(f"p_sequencer_gated_uw = {gated_logic * 1e6:.4f}")
+    print(f"p_sleep_uw = {total * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, raw.RawError) as error:
+        common.fail(str(error))
