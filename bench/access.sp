@@ -1,6 +1,7 @@
 tapram read access: row 15 after row 7 with the opposite data, twice
 .param vdd=1.8 vref_drop=0.2
 .model tapram_stimulus d_source(input_file="$ROOT/build/stimuli/access.vec")
+.model tapram_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .include $ROOT/bench/include/host.spice
 .include $ROOT/bench/include/macro_rtl.spice
 .include $ROOT/spice/tapram.spice
@@ -9,7 +10,8 @@ xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 di
 .control
 set num_threads=1
 save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xcore.rwl7) v(xmacro.xcore.rwl15)
-tran 50p 900n 0 1n
+tran 50p 850n 0 1n
 write tapram.raw
+rusage elapsed time traniter tranpoints totiter
 .endc
 .end

@@ -4,13 +4,18 @@ tapram active power: one swap a cycle in round-robin, sequencer as kit cells
 .include $ROOT/bench/include/host.spice
 .include $ROOT/bench/include/macro_gates.spice
 .include $ROOT/spice/tapram.spice
+
+* A long functional run: reltol 3e-3 and device bypass take a third of the CPU time and move the
+* read access of the access deck at tt by about 1 % (1.29 ns against 1.27 ns at the defaults).
+.options reltol=3e-3 bypass=1
 vsequencer vdd vdd_sequencer 0
 xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready vdd vdd_sequencer vss tapram_macro
 
 .control
 set num_threads=1
 save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply) i(vsequencer)
-tran 50p 2150n 0 1n
+tran 50p 2100n 0 1n
 write tapram.raw
+rusage elapsed time traniter tranpoints totiter
 .endc
 .end

@@ -81,11 +81,12 @@ alter @vrwl[pwl] = [ $rwl ]
 tran 20p 60.01u 0 200n
 let k = 1
 set sa = ( 0 0 )
-let fired = vector(61)*0
+set fired = ( )
 while k <= reads
   let t0 = k*1u
   let t1 = t0 + 6n
   meas tran lowest min v(rbl_rep) from=$&t0 to=$&t1
+  let f = 0
   if lowest < $vddv/2
     meas tran cross when v(rbl_rep)=v(half) fall=1 from=$&t0 to=$&t1
     let ts = cross + tdetect
@@ -93,8 +94,9 @@ while k <= reads
     let tf = t0 + 6n
     let tg = tf + edge
     set sa = ( $sa $&ts 0 $&te $vddv $&tf $vddv $&tg 0 )
-    let fired[k] = 1
+    let f = 1
   end
+  set fired = ( $fired $&f )
   let k = k + 1
 end
 alter @vsa[pwl] = [ $sa ]
@@ -108,7 +110,8 @@ while k <= reads
   let t0 = k*1u + 5n
   meas tran one find v(q0) at=$&t0
   meas tran zero find v(q1) at=$&t0
-  if fired[k] > 0.5
+  set strobed = $fired[$&k]
+  if $strobed > 0.5
     if one > $vddv/2
       if zero < $vddv/2
         let good[k] = 1

@@ -1,7 +1,7 @@
 .subckt tapram_column rbl vref sa_en wphase wsel din x q vvdd vdd vss
 
 * STRONGARM LATCH
-* input pair 3 x 0.3 um: 0.9 um^2 each keeps the 3-sigma input offset near 15 mV
+* input pair 3 x 0.3 um: the margin bench sees a 26 mV sigma at ss_cold, kickback mismatch included
 XN1 d1 rbl tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 d2 vloc tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN0 tail sa_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -56,7 +56,7 @@ XMR1 r1 e0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 XMR2 dis e3 r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMR3 dis e0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR4 dis e3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 0.5: about 0.3 mA, empties a few pF in tens of ns, well inside the cycle before wake
+* L 0.5: about 0.2 mA, empties a few pF in tens of ns, well inside the cycle before wake
 XMDIS vvdd dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RAIL DETECTOR

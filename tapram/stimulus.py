@@ -23,10 +23,6 @@ class Cycle:
     we: int = 0
     re: int = 0
 
-    @property
-    def access(self):
-        return self.sleep_n and (self.we or self.re) or (not self.sleep_n and (self.we or self.re))
-
     def levels(self):
         return [self.sleep_n, *((self.addr >> bit) & 1 for bit in range(4)), *((self.din >> bit) & 1 for bit in range(16)),
                 self.we, self.re]
@@ -43,7 +39,7 @@ class Program:
             self.cycles.append(Cycle(**levels))
         return len(self.cycles) - 1
 
-    def power_up(self, wait=7):
+    def power_up(self, wait=6):
         """Two cycles with sleep_n low, then the wake and idle cycles until ready."""
         self.add(2, sleep_n=0)
         return self.add(wait)
@@ -51,7 +47,7 @@ class Program:
     def sleep(self, count):
         return self.add(count, sleep_n=0)
 
-    def wake(self, wait=7):
+    def wake(self, wait=5):
         return self.add(wait)
 
     def edge(self, index):
@@ -105,10 +101,11 @@ def wake():
     program.add(addr=12, din=data ^ WORD, we=1)
     program.add(addr=3, re=1)
     # sleep long enough for the entry pass, isolation and the rail discharge
-    program.sleep(30)
-    # the wake: sleep_n rises just after an edge, and the host reads every cycle from then on
-    for index in range(12):
-        program.add(addr=12 if index % 2 == 0 else 3, re=1)
+    program.sleep(22)
+    # the wake: sleep_n rises just after an edge and the host reads every cycle from then on,
+    # row 12 until ready has surely risen so the first read flips every dout bit
+    for index in range(10):
+        program.add(addr=12 if index < 6 or index % 2 == 0 else 3, re=1)
     return program
 
 

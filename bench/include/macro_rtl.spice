@@ -6,7 +6,6 @@
 .model tapram_to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model tapram_clock_to_q d_buffer(rise_delay={(vdd < 1.7 ? 0.60 : vdd < 1.9 ? 0.28 : 0.18)*1n}
 + fall_delay={(vdd < 1.7 ? 0.60 : vdd < 1.9 ? 0.28 : 0.18)*1n} input_load=0)
-.model tapram_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_bench.vvp"]
 
 .subckt tapram_macro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready vdd vss
 

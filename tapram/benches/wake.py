@@ -17,6 +17,9 @@ def main():
     rail = measure.level_at(time, raw.wave(waves, "xmacro.xcore.vvdd"), before)
     lines = [f"xmacro.xcore.wbl{bit}" for bit in range(16)] + ["xmacro.xcore.wbl_rep"]
     lowest = min(measure.level_at(time, raw.wave(waves, name), before) for name in lines)
+    header = measure.level_at(time, raw.wave(waves, "xmacro.hdr_en"), before)
+    if header > 0.1 * vdd:
+        common.fail("the header is on when sleep_n rises, so the wake does not start from a gated periphery")
     print(f"vvdd_gated_mv = {rail * 1e3:.2f}")
     print(f"wbl_gated_drop_mv = {(vdd - lowest) * 1e3:.2f}")
     if rail > 0.05:

@@ -3,7 +3,7 @@
 import numpy as np
 
 from tapram import tables
-from tapram.sizing.common import PITCH_UM, WIRE_F_PER_UM, gate_cap
+from tapram.sizing.decoder import PITCH_UM, WIRE_F_PER_UM, gate_cap
 
 ROWS = 16
 COLUMNS = 16

@@ -2,7 +2,7 @@
 
 from tapram import tables
 from tapram.sizing.array import bitline_cap
-from tapram.sizing.common import gate_cap
+from tapram.sizing.decoder import gate_cap
 
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 

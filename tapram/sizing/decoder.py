@@ -1,7 +1,12 @@
 """Decoder sizes: per-stage loads and delays of the slowest path and of the dummy row."""
 
-from tapram.sizing.common import PITCH_UM, WIRE_F_PER_UM, input_cap, inverter_delay
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
+from tapram import tables
+
+WIRE_F_PER_UM = 0.2e-15
+PITCH_UM = 3.5
 ROWS = 16
 BUDGET = 2e-9                            # decode at ss_cold
 NAND_WN = 0.84                           # 2x stack, so it drives like a 0.42 um inverter
@@ -10,6 +15,33 @@ PRE_WN = 0.84
 ADDRESS_WN = 0.42
 DRIVER_NAND_WN = 0.84                    # word-line driver NAND2, two per row
 MARGIN_CAP = 10e-15                      # extra load on the dummy predecode line
+
+
+def gate_cap(device, w, l=0.15, corner="tt", vgs=1.8, vds=0.9):
+    """Gate capacitance of one device in F, from the swept cgg per um."""
+    return w * float(tables.lookup(device, "cgg", l, vgs, vds, corner=corner))
+
+
+def current(device, w, l, vgs, vds, corner="tt"):
+    """Drain current of one device from the tables, with vgs and vds held inside their axes."""
+    table = tables.mos(device, corner)
+    vgs = min(max(vgs, table["vgs_axis"][0]), table["vgs_axis"][-1])
+    vds = min(max(vds, table["vds_axis"][0]), table["vds_axis"][-1])
+    return w * float(tables.lookup(device, "id", l, vgs, vds, corner=corner))
+
+
+def inverter_delay(wn, cload, corner="tt"):
+    """Mean of tphl and tplh of a kit inverter (wp = 2 wn), interpolated in wn and load."""
+    table = tables.inverter(corner)
+    points = (np.log(table["wn"]), np.log(table["cload"]))
+    mean = 0.5 * (table["tphl"] + table["tplh"])
+    interp = RegularGridInterpolator(points, np.log(mean), bounds_error=False, fill_value=None)
+    return float(np.exp(interp([[np.log(wn), np.log(cload)]])[0]))
+
+
+def input_cap(wn, corner="tt"):
+    """Input capacitance of an inverter or of one NAND input with equal total gate width."""
+    return tables.inverter(corner)["cin_per_um"] * wn * 3.0
 
 
 def path(corner, extra=0.0):

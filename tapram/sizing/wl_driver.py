@@ -1,6 +1,6 @@
 """Word-line driver sizes: the last inverter into the RWL and WWL loads."""
 
-from tapram.sizing.common import PITCH_UM, WIRE_F_PER_UM, gate_cap, input_cap, inverter_delay
+from tapram.sizing.decoder import PITCH_UM, WIRE_F_PER_UM, gate_cap, input_cap, inverter_delay
 
 COLUMNS = 18                 # 16 data cells and the replica pair
 WRITE_L = 0.5                # write device of the cell
@@ -25,7 +25,7 @@ def main():
                   f" RWL {inverter_delay(wn, rwl, corner) * 1e12:6.0f} ps,"
                   f" input {input_cap(wn, corner) * 1e15:.1f} fF")
 
-    # One um of NMOS keeps WWL near 100 ps at ss_cold, far inside the budget, and the
+    # One um of NMOS keeps WWL near 150 ps at ss_cold, far inside the budget, and the
     # NAND2 in front still sees under 5 fF. The PMOS is 2.5x for the rising edge.
     wwl, rwl = loads("ss_cold")
     delay = inverter_delay(1.0, wwl, "ss_cold")
