@@ -1,141 +1,123 @@
 tapram retention: a stored 1 and a stored 0 held under sleep bias, read every 1 us
 .param vdd=1.8 vref_drop=0.2
-.include ../spice/array.spice
-.include ../spice/column.spice
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/decoder.spice
+.include $ROOT/spice/wl_driver.spice
+.include $ROOT/spice/timing.spice
+.include $ROOT/spice/aon.spice
 
 * SUPPLIES
-* the column stays powered, so a read can be taken every 1 us; the cells see the sleep bias
+* vvdd is tied to vdd and the header is left out, so the periphery stays powered between reads.
+* The cells still see the sleep bias, because iso holds every WBL at vdd and every word line at vss.
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-vvirt vvdd vdd 0
+vrail vvdd vdd 0
 
-* ARRAY
-* every row is written at once: column 0 with 1, column 1 with 0; row 0 is read
-xarray rwl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ wbl0 wbl1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wbl_rep
-+ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl_rep
-+ pre_b vvdd vdd vss tapram_array
-
-* COLUMNS
-xone rbl0 vref sa_en vss vss vss x0 q0 vvdd vdd vss tapram_column
-xzero rbl1 vref sa_en vss vss vss x1 q1 vvdd vdd vss tapram_column
-xdecap vref vss tapram_vref_decap
-
-* STIMULUS
-* a 10 ns write pulse, then WWL low and every WBL parked at vdd, the sleep bias
-* read k opens precharge at k us; word line and strobe edges are set by the control block
-vwwl wwl_s 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
-vwbl0 wbl0_s 0 {vdd}
-vwbl1 wbl1_s 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 11.6n 0 11.7n {vdd})
-vwblr wbl_rep_s 0 {vdd}
-vpre pre_b_s 0 0
-vrwl rwl0_s 0 0
-vsa sa_en_s 0 0
+* LOGIC INPUTS
+* One write cycle at 2 ns puts 1 in column 0 and 0 in column 1 of row 0, then iso rises at 50 ns.
+* Read k opens iso at k us - 5 ns and raises clk at k us. act follows clk by 0.4 ns, as from the
+* sequencer, and falls 8 ns later, before clk falls, so the read is never written back.
+vclk_w clk_w 0 pwl(0 0 2n 0 2.1n {vdd} 27n {vdd} 27.1n 0)
+vclk_r clk_s clk_w pulse(0 {vdd} 1u 100p 100p 9.9n 1u)
+vact_w act_w 0 pwl(0 {vdd} 48n {vdd} 48.1n 0)
+vact_r act_s act_w pulse(0 {vdd} 1.0004u 100p 100p 7.5n 1u)
+vtog_w tog_w 0 pwl(0 0 2.4n 0 2.5n {vdd})
+vtog_r tog_s tog_w pulse(0 {-vdd} 1.0004u 100p 100p 0.9999u 2u)
+viso_w iso_w 0 pwl(0 0 50n 0 50.1n {vdd})
+viso_r iso_s iso_w pulse(0 {-vdd} 0.995u 100p 100p 16.9n 1u)
+vwsel wsel_s 0 pwl(0 {vdd} 48n {vdd} 48.1n 0)
+vrow row_s 0 0
+vuread uread_s 0 0
+vone one_s 0 {vdd}
 vref vref_s 0 {vdd-vref_drop}
-rwwl wwl_s wwl 1k
-rwbl0 wbl0_s wbl0 1k
-rwbl1 wbl1_s wbl1 1k
-rwblr wbl_rep_s wbl_rep 1k
-rpre pre_b_s pre_b 1k
-rrwl rwl0_s rwl0 1k
-rsa sa_en_s sa_en 1k
+rclk clk_s clk 1k
+ract act_s act 1k
+rtog tog_s tog 1k
+riso iso_s iso 1k
+rwsel wsel_s wsel 1k
+rrow0 row_s row0 1k
+rrow1 row_s row1 1k
+rrow2 row_s row2 1k
+rrow3 row_s row3 1k
+ruread uread_s uread 1k
+rdin0 one_s din0 1k
+rdin1 row_s din1 1k
 rref vref_s vref 1k
 
-* detector threshold of the replica bitline
-rh1 vdd half 100k
-rh2 half vss 100k
+* ROW PATH
+xdecoder row0 row1 row2 row3 tog dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 dtog vvdd vdd vss tapram_decoder
+xdrivers dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 rwl_en wwl_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vvdd vdd vss tapram_wl_driver
+xtiming clk act uread tog dtog rbl_rep pre_b rwl_en wwl_en sa_en wphase rep_x ur_en vvdd vdd vss tapram_timing
+
+* ARRAY
+xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl_rep rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl_rep pre_b vvdd vdd vss tapram_array
+
+* COLUMNS
+* Columns 0 and 1 are placed. The strobe and wphase carry the estimated gate load of the other 14
+* columns and their wire.
+xcolumn0 rbl0 vref sa_en wphase wsel din0 x0 q0 vvdd vdd vss tapram_column
+xcolumn1 rbl1 vref sa_en wphase wsel din1 x1 q1 vvdd vdd vss tapram_column
+csa_load sa_en vss 55f
+cwp_load wphase vss 30f
+xdecap vref vss tapram_vref_decap
+
+* ALWAYS-ON EDGE
+xedge vdd vss iso x0 x1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss rep_x wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl_rep rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 q0 q1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss ur_en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 tapram_aon
 
 .control
 set num_threads=1
+save clk sa_en iso q0 q1 rbl0 rbl1 rwl0 wwl0 v(xarray.xc0_0.sn) v(xarray.xc0_1.sn)
+let vnow = @vsup[dc]
+let half = vnow/2
 let reads = 60
-let tdetect = 0.3n
-let edge = 0.1n
-let vdd_now = @vsup[dc]
-set vddv = "$&vdd_now"
+tran 50p 60.02u 0 50n
 
-* READ WINDOWS
-* precharge off at k us, word line up 0.5 ns later for 4 ns, precharge back at 6.5 ns
-set pre = ( 0 0 )
-set rwl = ( 0 0 )
-let k = 1
-while k <= reads
-  let t0 = k*1u
-  let t1 = t0 + edge
-  let t2 = t0 + 6.5n
-  let t3 = t2 + edge
-  set pre = ( $pre $&t0 0 $&t1 $vddv $&t2 $vddv $&t3 0 )
-  let t0 = k*1u + 0.5n
-  let t1 = t0 + edge
-  let t2 = t0 + 4n
-  let t3 = t2 + edge
-  set rwl = ( $rwl $&t0 0 $&t1 $vddv $&t2 $vddv $&t3 0 )
-  let k = k + 1
-end
-alter @vpre[pwl] = [ $pre ]
-alter @vrwl[pwl] = [ $rwl ]
-
-* REPLICA TIMING
-* the strobe follows the replica bitline crossing vdd/2 by tdetect, the detector and
-* strobe buffer delay budgeted for the timing block; a replica that never crosses fires no strobe
-tran 20p 60.01u 0 200n
-let k = 1
-set sa = ( 0 0 )
-set fired = ( )
-while k <= reads
-  let t0 = k*1u
-  let t1 = t0 + 6n
-  meas tran lowest min v(rbl_rep) from=$&t0 to=$&t1
-  let f = 0
-  if lowest < $vddv/2
-    meas tran cross when v(rbl_rep)=v(half) fall=1 from=$&t0 to=$&t1
-    let ts = cross + tdetect
-    let te = ts + edge
-    let tf = t0 + 6n
-    let tg = tf + edge
-    set sa = ( $sa $&ts 0 $&te $vddv $&tf $vddv $&tg 0 )
-    let f = 1
-  end
-  set fired = ( $fired $&f )
-  let k = k + 1
-end
-alter @vsa[pwl] = [ $sa ]
+* WRITE
+meas tran sn_one find v(xarray.xc0_0.sn) at=0.9u
+meas tran sn_zero find v(xarray.xc0_1.sn) at=0.9u
+print sn_one sn_zero
 
 * READS
-* q0 must read 1 and q1 must read 0, 2 ns after each strobe
-tran 20p 60.01u 0 200n
-let good = vector(61)*0
+* q0 must read 1 and q1 must read 0, 9 ns after clk rises
+let strobed = vector(reads)*0
+let good = vector(reads)*0
 let k = 1
 while k <= reads
-  let t0 = k*1u + 5n
-  meas tran one find v(q0) at=$&t0
-  meas tran zero find v(q1) at=$&t0
-  set strobed = $fired[$&k]
-  if $strobed > 0.5
-    if one > $vddv/2
-      if zero < $vddv/2
-        let good[k] = 1
-      end
+  let t0 = k*1u
+  let t1 = t0 + 9n
+  meas tran peak max v(sa_en) from=$&t0 to=$&t1
+  meas tran one find v(q0) at=$&t1
+  meas tran zero find v(q1) at=$&t1
+  if peak > half
+    let strobed[k-1] = 1
+    if one > half and zero < half
+      let good[k-1] = 1
     end
   end
   let k = k + 1
 end
 
 * FIGURES
-* retention is the last read before the first wrong one, or a missing strobe
-let k = 1
+* the last read before the first wrong one; no figure if any read had no strobe
+let k = 0
 let last = 0
 let open = 1
-while k <= reads
+while k < reads
   if good[k] < 0.5
     let open = 0
   end
   if open > 0.5
-    let last = k
+    let last = k + 1
   end
   let k = k + 1
 end
-let t_retention_us = last
-print t_retention_us
+let missing = reads - mean(strobed)*reads
+if missing > 0
+  echo "retention: $&missing reads without a strobe, no figure"
+else
+  let t_retention_us = last
+  print t_retention_us
+end
 .endc
 .end

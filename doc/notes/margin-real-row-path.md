@@ -1,0 +1,24 @@
+# Read margin on the real row path
+
+The margin deck reads column 0 through tapram_decoder, tapram_wl_driver and tapram_timing, with vvdd from tapram_header, the array and the always-on edge. Row 0 holds a 1 and row 15 a 0. Each read of the target row follows a read of the other row through the decoder, so the dummy decode row must toggle before rwl_en opens the new row. The 0 target is row 15 after row 0 and the 1 target is row 0 after row 15, the slowest decode. vref is bisected six times in a window around the bitline at the strobe, with the same mismatch draw, and q of the column gives the decision.
+
+## Results
+
+Schematic with estimated wire loads, ss_cold, nominal devices (`--samples 0`).
+
+| Figure | Value |
+|---|---|
+| Bitline of a 0 at the strobe (V) | 1.577 |
+| Bitline of a 1 at the strobe (V) | 1.189 |
+| Flip point above nominal vref, stored 0 (mV) | 114 |
+| Flip point below nominal vref, stored 1 (mV) | 184 |
+| read_margin_mv | 114 |
+| rbl_drop_mv, fall of a data 1 at the strobe | 431 |
+| Old row word line while the new row decodes (mV) | 0.5 |
+
+The bench with source-driven word lines and strobe gave 234 mV for the 0 at ss_cold. On the real path the 0 is the weaker read by a wide margin. Its bitline has already fallen 43 mV when the strobe crosses vvdd/2, and the flip point sits another 43 mV below the bitline. With the 26 mV sense sigma that the column was sized for, 114 mV leaves little room over the 50 mV row at 3 sigma.
+
+## Open points
+
+- The 43 mV fall of a 0 bitline before the strobe has not been split into word-line coupling, vvdd movement and the strobe's own kickback.
+- The storage nodes start from fixed ss_cold levels (see the note on the deck's parse cost), so the write devices' mismatch is not in the figure.
