@@ -5,7 +5,7 @@ PYTHON   ?= python3
 BUILD    := build
 
 # The pattern bench runs a shortened refresh period so that a timed pass falls inside each 2 us sleep.
-SHORT_REFRESH := 29
+SHORT_REFRESH := 48
 
 .PHONY: all rtl synth stimuli tables sizing test clean
 
@@ -14,12 +14,12 @@ all: rtl synth stimuli
 # RTL FOR D_COSIM
 rtl: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_short_period.vvp
 
-$(BUILD)/sequencer.vvp: rtl/sequencer.sv
+$(BUILD)/sequencer.vvp: rtl/sequencer.sv Makefile
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer.REFRESH_CYCLES=300 -s tapram_sequencer \
 	  -o $@ $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
 
-$(BUILD)/sequencer_short_period.vvp: rtl/sequencer.sv
+$(BUILD)/sequencer_short_period.vvp: rtl/sequencer.sv Makefile
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer.REFRESH_CYCLES=$(SHORT_REFRESH) -s tapram_sequencer \
 	  -o $@ $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v

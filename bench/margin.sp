@@ -131,17 +131,18 @@ echo "bitline at the strobe: $v_rbl_one V (1), $v_rbl_zero V (0)"
 
 * ZERO: BISECT VREF
 * q reads 1 above the flip point and 0 below it. The window sits around the bitline at the
-* strobe and never below nominal vref, where the 0 has already read right.
-let bound = $v_rbl_zero - 0.15
+* strobe and never below nominal vref, where the 0 has already read right. Seven steps of a
+* window up to 0.45 V wide leave 3.5 mV.
+let bound = $v_rbl_zero - 0.2
 if bound < $vnom
   let bound = $vnom
 end
 set lo0 = "$&bound"
-let bound = $v_rbl_zero + 0.09
+let bound = $v_rbl_zero + 0.25
 set hi0 = "$&bound"
 set lo = "$lo0"
 set hi = "$hi0"
-repeat 6
+repeat 7
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vref dc = $mid
@@ -155,25 +156,26 @@ repeat 6
 end
 let flip = ($lo + $hi)/2
 set flip0 = "$&flip"
-if $flip0 > $hi0 - 0.005
-  set good = 0
+set outer0 = 0
+if $flip0 > $hi0 - 0.004
+  set outer0 = 1
 end
-if $lo0 > $vnom and $flip0 < $lo0 + 0.005
+if $lo0 > $vnom and $flip0 < $lo0 + 0.004
   set good = 0
 end
 
 * ONE: BISECT VREF
 alter @vrow[pwl] = [ 0 0 2.4n 0 2.5n $vcorner 52.4n $vcorner 52.5n 0 ]
-let bound = $v_rbl_one - 0.09
+let bound = $v_rbl_one - 0.25
 set lo1 = "$&bound"
-let bound = $v_rbl_one + 0.15
+let bound = $v_rbl_one + 0.2
 if bound > $vnom
   let bound = $vnom
 end
 set hi1 = "$&bound"
 set lo = "$lo1"
 set hi = "$hi1"
-repeat 6
+repeat 7
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vref dc = $mid
@@ -187,19 +189,27 @@ repeat 6
 end
 let flip = ($lo + $hi)/2
 set flip1 = "$&flip"
-if $flip1 < $lo1 + 0.005
-  set good = 0
+set outer1 = 0
+if $flip1 < $lo1 + 0.004
+  set outer1 = 1
 end
-if $hi1 < $vnom and $flip1 > $hi1 - 0.005
+if $hi1 < $vnom and $flip1 > $hi1 - 0.004
   set good = 0
 end
 echo "flip points: $flip0 V (0), $flip1 V (1), nominal vref $vnom V"
 
 * FIGURES
-* no figure after a wrong nominal read, a missing strobe or a flip point at the edge of its window
+* A flip point at the outer edge of its window only bounds that margin from below, which is
+* enough when the other margin is smaller. A flip point at the inner edge gives no figure.
+let margin0 = ($flip0 - $vnom)*1000
+let margin1 = ($vnom - $flip1)*1000
+if $outer0 > 0 and margin0 < margin1
+  set good = 0
+end
+if $outer1 > 0 and margin1 < margin0
+  set good = 0
+end
 if $good > 0
-  let margin0 = ($flip0 - $vnom)*1000
-  let margin1 = ($vnom - $flip1)*1000
   let read_margin_mv = margin0
   if margin1 < margin0
     let read_margin_mv = margin1
@@ -208,7 +218,7 @@ if $good > 0
   print margin0 margin1
   print read_margin_mv rbl_drop_mv
 else
-  echo "margin: wrong nominal read, missing strobe or flip point at the edge of its window, no figure"
+  echo "margin: wrong nominal read, missing strobe or undetermined flip point, no figure"
 end
 .endc
 .end

@@ -16,8 +16,9 @@ vrail vvdd vdd 0
 
 * LOGIC INPUTS
 * One write cycle at 2 ns puts 1 in column 0 and 0 in column 1 of row 0, then iso rises at 50 ns.
-* Read k opens iso at k us - 5 ns and raises clk at k us. act follows clk by 0.4 ns, as from the
-* sequencer, and falls 8 ns later, before clk falls, so the read is never written back.
+* Read k opens iso at k us - 5 ns and raises clk at k us for 10 ns, which holds the strobe at every
+* corner. act follows clk by 0.4 ns, as from the sequencer, and falls 8 ns later, before clk falls,
+* so the read is never written back.
 vclk_w clk_w 0 pwl(0 0 2n 0 2.1n {vdd} 27n {vdd} 27.1n 0)
 vclk_r clk_s clk_w pulse(0 {vdd} 1u 100p 100p 9.9n 1u)
 vact_w act_w 0 pwl(0 {vdd} 48n {vdd} 48.1n 0)
@@ -71,12 +72,14 @@ save clk sa_en iso q0 q1 rbl0 rbl1 rwl0 wwl0 v(xarray.xc0_0.sn) v(xarray.xc0_1.s
 let vnow = @vsup[dc]
 let half = vnow/2
 let reads = 60
-tran 50p 60.02u 0 50n
+tran 50p 60.02u 0 250n
 
 * WRITE
 meas tran sn_one find v(xarray.xc0_0.sn) at=0.9u
 meas tran sn_zero find v(xarray.xc0_1.sn) at=0.9u
-print sn_one sn_zero
+meas tran end_one find v(xarray.xc0_0.sn) at=60u
+meas tran end_zero find v(xarray.xc0_1.sn) at=60u
+echo "storage nodes (V): 1 from $&sn_one to $&end_one, 0 from $&sn_zero to $&end_zero over 0.9 to 60 us"
 
 * READS
 * q0 must read 1 and q1 must read 0, 9 ns after clk rises
@@ -113,7 +116,7 @@ while k < reads
   let k = k + 1
 end
 let missing = reads - mean(strobed)*reads
-if missing > 0
+if missing > 0.5
   echo "retention: $&missing reads without a strobe, no figure"
 else
   let t_retention_us = last

@@ -1,19 +1,22 @@
-tapram sleep power: entry pass, gated cycles and a wake, sequencer as kit cells
+tapram sleep power: entry pass, gated cycles and a wake, synthesized sequencer at transistor level
 .param vdd=1.8 vref_drop=0.2
 .model tapram_stimulus d_source(input_file="$ROOT/build/stimuli/sleep_power.vec")
+.model tapram_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 .include $ROOT/bench/include/host.spice
-.include $ROOT/bench/include/macro_gates.spice
+.include $ROOT/bench/include/macro_rtl.spice
+.include $ROOT/bench/include/sequencer_shadow.spice
 .include $ROOT/spice/tapram.spice
 
 * A long functional run: reltol 3e-3 and device bypass take a third of the CPU time and move the
 * read access of the access deck at tt by about 1 % (1.29 ns against 1.27 ns at the defaults).
 .options reltol=3e-3 bypass=1
+xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready pgood vdd vss tapram_macro
 vsequencer vdd vdd_sequencer 0
-xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready vdd vdd_sequencer vss tapram_macro
+xshadow clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re pgood vdd_sequencer vss tapram_sequencer_shadow
 
 .control
 set num_threads=1
-save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply) i(vsequencer) v(xmacro.hdr_en) v(xmacro.iso) v(xmacro.pgood) v(xmacro.xcore.vvdd)
+save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply) i(vsequencer) v(xmacro.hdr_en) v(xmacro.iso) v(pgood) v(xmacro.xcore.vvdd)
 tran 50p 4550n 0 1n
 write tapram.raw
 rusage elapsed time traniter tranpoints totiter

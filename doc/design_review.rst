@@ -45,7 +45,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
    * - DR7
      - No run checked data after a refresh write-back, and the first refresh read could precharge from a rail still at 80 % of vdd.
      - serious
-     - One precharge cycle after iso falls before the first refresh read. The refresh period is a module parameter, 29 cycles in the functional benches.
+     - One precharge cycle after iso falls before the first refresh read. The refresh period is a module parameter, 48 cycles in the pattern bench.
      - pattern bench, with timed passes inside the sleeps (``timed_passes``). sleep_power reads every row back after the wake.
    * - DR8
      - Decks without tmax and a full 15 us sleep at transistor level cost far more CPU than planned.

@@ -7,7 +7,7 @@
 .model tapram_clock_to_q d_buffer(rise_delay={(vdd < 1.7 ? 0.60 : vdd < 1.9 ? 0.28 : 0.18)*1n}
 + fall_delay={(vdd < 1.7 ? 0.60 : vdd < 1.9 ? 0.28 : 0.18)*1n} input_load=0)
 
-.subckt tapram_macro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready vdd vss
+.subckt tapram_macro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready pgood vdd vss
 
 * SEQUENCER IN ICARUS
 abridge_in [clk sleep_n addr3 addr2 addr1 addr0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0 we re pgood] [d_clk d_sleep_n d_addr3 d_addr2 d_addr1 d_addr0 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0 d_we d_re d_pgood] tapram_to_digital

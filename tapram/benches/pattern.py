@@ -15,19 +15,26 @@ def main():
     errors = sum(bin(word ^ expected).count("1") for word, expected in checked)
 
     # WBL MUST NOT RISE WHILE A WRITE WORD LINE IS OPEN
+    # from the first write on; the power-up wake before it starts from an arbitrary state
+    first = program.edge(min(index for index, cycle in enumerate(program.cycles) if cycle.we))
     wwl = [raw.wave(waves, f"xmacro.xcore.wwl{row}") for row in range(16)]
     worst = 0.0
     for bit in range(16):
-        for rise in measure.crossings(time, raw.wave(waves, f"xmacro.xcore.wbl{bit}"), 0.1 * vdd, "rise"):
+        for rise in measure.crossings(time, raw.wave(waves, f"xmacro.xcore.wbl{bit}"), 0.1 * vdd, "rise", first):
             worst = max(worst, max(measure.level_at(time, line, rise) for line in wwl))
     print(f"wwl_at_wbl_rise_mv = {worst * 1e3:.2f}")
     if worst >= 0.2:
         common.fail(f"a write word line is at {worst * 1e3:.0f} mV when a write bitline rises, not below 200 mV")
 
-    # SLEEPS THAT HOLD A TIMED PASS
-    sleep_n, header = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.hdr_en")
+    # SLEEPS THAT HOLD A TIMED PASS, AND WAKES INSIDE ONE
+    sleep_n, header, iso = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.hdr_en"), raw.wave(waves, "xmacro.iso")
     timed = [when for when in measure.crossings(time, header, vdd / 2, "rise") if measure.level_at(time, sleep_n, when) < vdd / 2]
+    inside = [when for when in measure.crossings(time, sleep_n, vdd / 2, "rise", first)
+              if measure.level_at(time, header, when) > vdd / 2 and measure.level_at(time, iso, when) < vdd / 2]
     print(f"timed_passes = {len(timed)}")
+    print(f"wakes_in_pass = {len(inside)}")
+    if not timed or not inside:
+        common.fail("no sleep held a timed pass with the wake inside it, so the bench missed the case it is built for")
     print(f"bits_checked = {16 * len(checked)}")
     print(f"bit_errors = {errors}")
 

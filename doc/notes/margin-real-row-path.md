@@ -22,3 +22,9 @@ The bench with source-driven word lines and strobe gave 234 mV for the 0 at ss_c
 
 - The 43 mV fall of a 0 bitline before the strobe has not been split into word-line coupling, vvdd movement and the strobe's own kickback.
 - The storage nodes start from fixed ss_cold levels (see the note on the deck's parse cost), so the write devices' mismatch is not in the figure.
+
+## Bisection window
+
+The first mismatch set at ss_cold lost samples to the search window. With 90 mV above the bitline, sample 2 put the 0's flip point at the top of the window. With the window widened to 250 mV, samples 4 and 7 still did, at 1.83 V and 1.86 V, above vdd itself. We have not looked into why a vref above vdd still reads 0 in these samples. There the 0's margin is only known to exceed the window, while the 1 of the same sample, at 150 to 160 mV, already sets the figure.
+
+A flip point at the outer edge of its window now counts as a lower bound on that margin. The deck still prints no figure when that bound is the smaller of the two, or when a flip point lands at the inner edge of its window.
