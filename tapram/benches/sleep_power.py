@@ -4,24 +4,24 @@ import numpy as np
 
 from tapram import measure, raw, stimulus
 from tapram.benches import common
-from tapram.benches.active_power import average_power
+from tapram.benches.active_power import average_power, drawn_currents
 
 REFRESH_PERIOD = 15e-6
 GATED_CYCLES = 20
 
 
-def energy(time, current, vdd, start, stop):
+def energy(time, drawn, vdd, start, stop):
     window = (time >= start) & (time <= stop)
     if window.sum() < 10:
         raise measure.MeasureError("the energy window holds too few points")
-    return vdd * np.trapezoid(-current[window], time[window])
+    return vdd * np.trapezoid(drawn[window], time[window])
 
 
 def main():
     vdd, waves, program = common.supply(), common.waves(), stimulus.sleep_power()
     common.check_reads(common.reads(program, waves, vdd))
     time = waves["time"]
-    supply, logic = waves["i(vsupply)"], waves["i(vsequencer)"]
+    supply, logic = drawn_currents(waves)
     header, iso = raw.wave(waves, "xmacro.hdr_en"), raw.wave(waves, "xmacro.iso")
     sleep_n, rail = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.xcore.vvdd")
 
