@@ -82,3 +82,18 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - serious
      - A pass covers 16 rows from the row after the last one refreshed, wrapping round. The wake does not clear that counter, except the first wake after power-up.
      - In the RTL. The logic bench's scoreboard case is not built yet (pending).
+
+Results so far
+--------------
+
+All from the schematic, through ``signoff sim`` one bench at one corner, unless named otherwise.
+
+- DR1: the wake bench saw vvdd at 0.9 mV (tt) to 11.3 mV (ff_hot) and every WBL within 0.01 mV of vdd before the wake, at all five corners.
+- DR2: the highest write word line at any WBL rise in the pattern bench was 5.7 mV at tt.
+- DR3: in the margin bench the old row's read word line stayed under 1 mV while the new row decoded, in every sample at ss_cold.
+- DR5 and DR7: the pattern bench at tt read all 768 bits back with no error, with three timed passes and a wake inside each of them.
+- DR6: the synthesized sequencer draws 2.61 uW over 20 gated cycles at tt (sleep_power bench).
+- DR9: a data 1 has fallen 431 mV at the strobe at ss_cold (margin bench, nominal sample).
+- DR10: wake-up is 151.5 ns at tt and 203.1 ns at ss_cold, the worst of the five corners.
+- R2-1: with rep_x the replica storage node ends 11 mV below a freshly written 1 after each of four pulses, and 288 mV above it with rep_x held low (``bench/blocks/replica_write.sp``, ss_cold).
+- R2-2: in ``tests/rtl/refresh_tb.sv`` the oldest row reaches 305 cycles under repeated short sleeps, one-cycle wakes and sparse accesses. Clearing the refresh row at every wake, as the plan first did, gives 2,801 cycles.

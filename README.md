@@ -23,7 +23,22 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (blocks as transistors with estimated wire loads; the array is not drawn yet), run through `signoff sim` one bench at one corner. The sequencer runs as RTL through d_cosim in the access, wake and pattern benches, and as its synthesized netlist at transistor level in the power benches.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Read access, 50 % RWL to valid dout | at most 12 ns | 1.27 ns | 2.56 ns at ss_cold | met on the schematic |
+| Wake-up from a gated periphery | at most 300 ns | 151.5 ns | 203.1 ns at ss_cold | met on the schematic |
+| Wake-up, stretch | at most 150 ns | 151.5 ns | 203.1 ns at ss_cold | unmet, out of reach with a synchronous sleep_n |
+| Pattern bit errors, 768 bits | 0 | 0 | 0 at all five corners | met on the schematic |
+| Active power, one swap a cycle | at most 200 uW | 158.2 uW | tt only | met on the schematic |
+| Sleep power | at most 15 uW | 9.19 uW | tt only | met on the schematic |
+| Header start-up | at most 300 ns | 8.9 ns | 12.4 ns at ss_cold | met on the schematic |
+| Read margin, 3 sigma over 30 samples | at least 50 mV | 83.2 mV, nominal sample | 45.5 mV at ss_cold | missed, pending |
+| Retention at ff_hot, 1.62 V, 10 samples | at least 20 us | 60 us, nominal sample | 60 us in every sample (the bench's end) | met on the schematic, stretch (50 us) too |
+| Model access error, logic bench, flow | see the limits file | | | not built yet |
+
+The sleep figure is one pass (88.3 pJ) and one header turn-on (8.8 pJ) every 15 us, plus 2.72 uW of gated power, of which the sequencer's clocking is 2.61 uW. The sequencer takes 27.5 uW of the active figure.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -49,8 +64,16 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | tapram/ | measurement, stimuli, tables and sizing in Python |
 | flow/ | the synthesis script of the sequencer |
 | signoff/ | tapram.toml, the locked limits and the pending list |
-| tests/ | pytest tests |
+| tests/ | pytest tests, and tests/rtl/ for the sequencer's row-age testbench |
 | doc/ | block interfaces, design review, design notes |
+
+## How the benches run
+
+- The whole-macro benches drive the pins from an XSPICE vector source through 1 kohm with 100 ps edges. Host inputs change 2 ns after each rising edge, and dout drives 20 fF.
+- In the access, wake and pattern benches the sequencer is its RTL in Icarus through d_cosim. Its outputs change after the kit flop's clock-to-Q from the kit's Liberty and drive kit buffers at transistor level. The corner is told by its supply, so the skewed corners at 1.62 V take the slow clock-to-Q.
+- The pattern bench runs the sequencer with a 48-cycle refresh period, so every 2 us sleep holds a timed pass and the wake lands inside it. The other benches run the product's 300 cycles.
+- In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (see doc/notes/whole-macro-cpu.md).
+- Every deck uses the KLU solver. The wake, pattern and power decks also set reltol 3e-3 and device bypass, which moved read access by about 1 % in a comparison at tt.
 
 ## Bench CPU at tt
 
