@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from tapram import measure, raw, stimulus
+from tapram import measure, stimulus
 from tapram.benches import common
 
 
@@ -37,7 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, raw.RawError) as error:
-        common.fail(str(error))
+    common.run(main)

@@ -29,6 +29,14 @@ def fail(message):
     raise SystemExit(1)
 
 
+def run(main):
+    """Run a bench script's main, turning a failed measure or a bad raw file into a failed bench."""
+    try:
+        main()
+    except (measure.MeasureError, raw.RawError) as error:
+        fail(str(error))
+
+
 def supply():
     try:
         return float(os.environ["SIGNOFF_VDD"])

@@ -40,7 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, raw.RawError) as error:
-        common.fail(str(error))
+    common.run(main)

@@ -1,6 +1,5 @@
 """Wake-up time of the wake bench, from sleep_n rising to the first correct read."""
 
-import numpy as np
 
 from tapram import measure, raw, stimulus
 from tapram.benches import common
@@ -47,7 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, raw.RawError) as error:
-        common.fail(str(error))
+    common.run(main)

@@ -1,7 +1,5 @@
 """Array sizes: write device length, storage gate, read stack and precharge."""
 
-import numpy as np
-
 from tapram import tables
 from tapram.sizing.decoder import PITCH_UM, WIRE_F_PER_UM, gate_cap
 
