@@ -220,5 +220,6 @@ if $good > 0
 else
   echo "margin: wrong nominal read, missing strobe or undetermined flip point, no figure"
 end
+rusage elapsed time traniter tranpoints totiter
 .endc
 .end

@@ -122,5 +122,6 @@ else
   let t_retention_us = last
   print t_retention_us
 end
+rusage elapsed time traniter tranpoints totiter
 .endc
 .end

@@ -53,6 +53,14 @@ def test_access_time_uses_the_rising_word_line():
         access_time(time, 1.8 - rwl, dout, 1.8, 0, 20e-9)
 
 
+def test_access_time_waits_out_a_glitch():
+    from tapram.benches.common import access_time
+    time = np.linspace(0, 50e-9, 5001)
+    rwl = np.where((time > 2e-9) & (time < 8e-9), 1.8, 0.0)
+    dout = np.where(((time > 4e-9) & (time < 5e-9)) | (time > 9e-9), 1.8, 0.0)
+    assert access_time(time, rwl, dout, 1.8, 0, 20e-9) == pytest.approx(7e-9, abs=5e-11)
+
+
 # WORST-CASE PICKS
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_pick_is_independent_of_order(order):

@@ -19,9 +19,12 @@ def waves(name="tapram.raw"):
 
 
 def access_time(time, rwl, dout, vdd, start, stop):
-    """From the word line's rising 50 % point to dout's first 50 % crossing after it."""
+    """From the word line's rising 50 % point to dout's last 50 % crossing before stop.
+
+    The last crossing, not the first, so that a glitch through the latch is not taken for valid data.
+    """
     rise = measure.first_crossing(time, rwl, vdd / 2, "rise", start, stop)
-    return measure.first_crossing(time, dout, vdd / 2, "either", rise, stop) - rise
+    return measure.last_crossing(time, dout, vdd / 2, "either", rise, stop) - rise
 
 
 def fail(message):
