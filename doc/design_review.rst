@@ -86,12 +86,12 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
 Results so far
 --------------
 
-All from the schematic, through ``signoff sim`` one bench at one corner, unless named otherwise.
+All from the schematic. The pattern, wake and access figures come from the signoff run of the clean-clone CI of commit a0629eb at all five corners, the others from ``signoff sim`` one bench at one corner.
 
 - DR1: the wake bench saw vvdd at 0.9 mV (tt) to 11.3 mV (ff_hot) and every WBL within 0.01 mV of vdd before the wake, at all five corners.
-- DR2: the highest write word line at any WBL rise in the pattern bench was 5.7 mV at tt.
+- DR2: the highest write word line at any WBL rise in the pattern bench was 4.3 to 7.6 mV over the five corners (``signoff sim``, one corner a run).
 - DR3: in the margin bench the old row's read word line stayed under 1 mV while the new row decoded, in every sample at ss_cold.
-- DR5 and DR7: the pattern bench at tt read all 768 bits back with no error, with three timed passes and a wake inside each of them.
+- DR5 and DR7: the pattern bench read all 768 bits back with no error at every corner, with three or four timed passes and a wake inside three of them.
 - DR6: the synthesized sequencer draws 2.61 uW over 20 gated cycles at tt (sleep_power bench).
 - DR9: a data 1 has fallen 431 mV at the strobe at ss_cold (margin bench, nominal sample).
 - DR10: wake-up is 151.5 ns at tt and 203.1 ns at ss_cold, the worst of the five corners.

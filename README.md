@@ -23,22 +23,23 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-Every figure below comes from the schematic (blocks as transistors with estimated wire loads; the array is not drawn yet), run through `signoff sim` one bench at one corner. The sequencer runs as RTL through d_cosim in the access, wake and pattern benches, and as its synthesized netlist at transistor level in the power benches.
+Every figure below comes from `signoff run signoff/tapram.toml` in `.ci/run` on a clean clone of commit a0629eb, on the schematic: every block as transistors with junction areas and estimated wire loads, the array not drawn yet. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
 | Read access, 50 % RWL to valid dout | at most 12 ns | 1.27 ns | 2.56 ns at ss_cold | met on the schematic |
 | Wake-up from a gated periphery | at most 300 ns | 151.5 ns | 203.1 ns at ss_cold | met on the schematic |
-| Wake-up, stretch | at most 150 ns | 151.5 ns | 203.1 ns at ss_cold | unmet, out of reach with a synchronous sleep_n |
-| Pattern bit errors, 768 bits | 0 | 0 | 0 at all five corners | met on the schematic |
+| Pattern bit errors, 768 bits a corner | 0 | 0 | 0 at every corner | met on the schematic |
 | Active power, one swap a cycle | at most 200 uW | 158.2 uW | tt only | met on the schematic |
 | Sleep power | at most 15 uW | 9.19 uW | tt only | met on the schematic |
 | Header start-up | at most 300 ns | 8.9 ns | 12.4 ns at ss_cold | met on the schematic |
 | Read margin, 3 sigma over 30 samples | at least 50 mV | 83.2 mV, nominal sample | 45.5 mV at ss_cold | missed, pending |
-| Retention at ff_hot, 1.62 V, 10 samples | at least 20 us | 60 us, nominal sample | 60 us in every sample (the bench's end) | met on the schematic, stretch (50 us) too |
-| Model access error, logic bench, flow | see the limits file | | | not built yet |
+| Retention, ff_hot at 1.62 V, 10 samples | at least 20 us | 60 us, nominal sample | 60 us in every sample, the end of the bench | met on the schematic |
+| Wake-up, stretch | at most 150 ns | 151.5 ns | 203.1 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
+| Retention, stretch | at least 50 us | | 60 us | met (stretch) |
+| Model access error, logic bench, flow | see the limits file | | | not built yet, pending |
 
-The sleep figure is one pass (88.3 pJ) and one header turn-on (8.8 pJ) every 15 us, plus 2.72 uW of gated power, of which the sequencer's clocking is 2.61 uW. The sequencer takes 27.5 uW of the active figure.
+The tt column of the margin and retention rows comes from `signoff sim ... --corner tt --samples 0`. The sleep figure is one pass (88.3 pJ) and one header turn-on (8.8 pJ) every 15 us, plus 2.72 uW of gated power, of which the sequencer's clocking is 2.61 uW. The sequencer takes 27.5 uW of the active figure.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -77,4 +78,17 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Bench CPU at tt
 
-CPU_TABLE
+Single-thread runs at tt on the schematic. CPU is the run's time from its deck to its log, which includes about 35 s of loading the kit's models. The first six come from the clean-clone CI run of commit a0629eb, and margin and retention from `signoff sim --corner tt --samples 0`.
+
+| Bench | Simulated | CPU | Iterations | Time points |
+|---|---|---|---|---|
+| access | 0.85 us, 16 cycles | 236 s | 21,527 | 5,353 |
+| wake | 2.2 us, 43 cycles | 276 s | 35,713 | 8,250 |
+| pattern | 10.35 us, 206 cycles | 1,381 s | 186,507 | 43,208 |
+| header | 0.3 us | 59 s | 4,956 | 1,529 |
+| active_power | 2.1 us, 41 cycles | 668 s | 50,628 | 10,437 |
+| sleep_power | 4.55 us, 90 cycles | 1,052 s | 83,200 | 18,188 |
+| margin, one sample | two reads and a vref bisection | 172 s | 23,692 | 4,738 |
+| retention, one sample | 60 us | 294 s | 48,935 | 10,471 |
+
+The signoff run in CI took 44 minutes on 8 cores, against the 30 minutes the specification aims at.
