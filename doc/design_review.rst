@@ -76,12 +76,12 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Replica cells were only ever rewritten with a 1 over a 1, so in weak inversion they outgrew a freshly written 1 (about 160 mV after 1,000 accesses at ss_cold, or at once after a supply fall) and strobed too early.
      - serious
      - ``rep_x`` drives the replica WBL low for the first part of every write pulse, so each replica 1 is written from a 0.
-     - margin bench starts the replica storage nodes at their 1.98 V level.
+     - Project row ``replica_written_from_zero`` (bench ``replica``, ss_cold): the replica storage node, started at its 1.98 V level, must end within 20 mV above a freshly written 1. The margin bench also starts the replicas at that level.
    * - R2-2
      - Repeated short sleeps restarted the refresh at row 0, so rows 13 to 15 were never refreshed and reached about 25 us with ready high.
      - serious
      - A pass covers 16 rows from the row after the last one refreshed, wrapping round. The wake does not clear that counter, except the first wake after power-up.
-     - In the RTL. The logic bench's scoreboard case is not built yet (pending).
+     - Project row ``refresh_row_age`` (bench ``refresh``, the sequencer in Icarus): the oldest row must stay within 340 cycles under repeated short sleeps, one-cycle wakes and sparse accesses.
 
 Results so far
 --------------

@@ -38,6 +38,8 @@ Every figure below comes from `signoff run signoff/tapram.toml` in `.ci/run` on 
 | Wake-up, stretch | at most 150 ns | 151.5 ns | 203.1 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
 | Retention, stretch | at least 50 us | | 60 us | met (stretch) |
 | Model access error, logic bench, flow | see the limits file | | | not built yet, pending |
+| Project row: replica node above a fresh 1, from a 1.98 V start | at most 20 mV | | -10.6 mV at ss_cold | met on the schematic (`signoff sim`) |
+| Project row: oldest row under short sleeps and sparse accesses | at most 340 cycles | 305 cycles | RTL in Icarus | met (`signoff sim`) |
 
 The tt column of the margin and retention rows comes from `signoff sim ... --corner tt --samples 0`. The sleep figure is one pass (88.3 pJ) and one header turn-on (8.8 pJ) every 15 us, plus 2.72 uW of gated power, of which the sequencer's clocking is 2.61 uW. The sequencer takes 27.5 uW of the active figure.
 
