@@ -31,7 +31,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Refresh followed user activity, not row age, so rows could reach 50 us with ready high.
      - serious
      - The timer runs in every mode and restarts at each pass. A pass is due at expiry and after every wake, uses idle cycles while awake and runs at sleep entry before gating.
-     - In the RTL. The row-age scoreboard of the logic bench is not built yet (pending).
+     - In part by the project row ``refresh_row_age``, whose testbench holds one-cycle wakes every 298 cycles and one access every 63 cycles. The cases with a wake in each row of a pass and random gaps wait for the logic bench (pending).
    * - DR5
      - An access sampled with sleep_n low met the word-line clamps and was half written.
      - serious
