@@ -95,5 +95,5 @@ All from the schematic. The pattern, wake and access figures come from the signo
 - DR6: the synthesized sequencer draws 2.61 uW over 20 gated cycles at tt (sleep_power bench).
 - DR9: a data 1 has fallen 431 mV at the strobe at ss_cold (margin bench, nominal sample).
 - DR10: wake-up is 151.5 ns at tt and 203.1 ns at ss_cold, the worst of the five corners.
-- R2-1: with rep_x the replica storage node ends 11 mV below a freshly written 1 after each of four pulses, and 288 mV above it with rep_x held low (``bench/blocks/replica_write.sp``, ss_cold).
+- R2-1: with rep_x the replica storage node ends 11 mV below a freshly written 1 after each of four pulses, and 288 mV above it with rep_x held low (``bench/replica.sp``, ss_cold).
 - R2-2: in ``tests/rtl/refresh_tb.sv`` the oldest row reaches 305 cycles under repeated short sleeps, one-cycle wakes and sparse accesses. Clearing the refresh row at every wake, as the plan first did, gives 2,801 cycles.

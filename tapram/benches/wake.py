@@ -1,6 +1,5 @@
 """Wake-up time of the wake bench, from sleep_n rising to the first correct read."""
 
-
 from tapram import measure, raw, stimulus
 from tapram.benches import common
 

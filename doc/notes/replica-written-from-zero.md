@@ -6,14 +6,14 @@ The timing block therefore raises rep_x for the first part of every write pulse 
 
 ## Deck
 
-bench/blocks/replica_write.sp runs at ss_cold (ss models, 1.62 V, 0 C) with the real tapram_timing, tapram_wl_driver, tapram_array and tapram_aon. dec7 is held high and dtog never toggles, so only the write phase of row 7 runs (no read word line opens). Four write pulses start at 30, 80, 130 and 180 ns. Column 0 writes 1, 0, 1, 0 and column 1 writes 0, 1, 0, 1, so every pulse writes one data cell from 0 to 1. The replica storage nodes of row 7 start at 1.15 V, the fresh 1 that the same deck writes at 1.98 V (ss, 0 C). Levels are sampled 0.5 ns before the next rising edge.
+bench/replica.sp runs at ss_cold (ss models, 1.62 V, 0 C) with the real tapram_timing, tapram_wl_driver, tapram_array and tapram_aon. dec7 is held high and dtog never toggles, so only the write phase of row 7 runs (no read word line opens). Four write pulses start at 30, 80, 130 and 180 ns. Column 0 writes 1, 0, 1, 0 and column 1 writes 0, 1, 0, 1, so every pulse writes one data cell from 0 to 1. The replica storage nodes of row 7 start at 1.15 V, the fresh 1 that the same deck writes at 1.98 V (ss, 0 C). Levels are sampled 0.5 ns before the next rising edge.
 
 The deck fails unless every pulse takes the replica below 0.1 V, the replica ends within 20 mV of the fresh 1, and the gap grows by less than 2 mV from pulse 2 to pulse 4.
 
 To show the case itself, the same deck was run on a copy whose last stage takes 0 V (the deck's `zero` node) in place of rep_x, which leaves the replica WBL at vdd as before:
 
 ```
-sed -e 's/^+ rep_x wbl0/+ zero wbl0/' bench/blocks/replica_write.sp
+sed -e 's/^+ rep_x wbl0/+ zero wbl0/' bench/replica.sp
 ```
 
 ## Results
@@ -29,7 +29,7 @@ Schematic with estimated wire loads, ss_cold. tw is 18.3 ns and the replica WBL 
 
 With rep_x the replica falls to between -3 and -11 mV early in every pulse and ends 11 mV below the fresh data 1 from the first pulse on. The replica level changes by -0.15 mV from pulse 1 to pulse 4, so it does not grow. Because each pulse starts from 0, the level after a pulse does not depend on the cell's history, and the first pulse after a supply fall already removes the offset. The 11 mV deficit is the 5 ns that the replica's 1 loses to the 0 phase (13.3 ns against 18.3 ns of writing, about 0.3 e-folds in weak inversion). A lower replica strobes slightly later, which only deepens a data 1 at the strobe.
 
-With rep_x held low the replica stays 288 mV above the fresh 1 on all four pulses. The copy prints FAILED, as it should for this case: the replica is never written to 0, the replica WBL never falls, and the gap is far beyond 20 mV.
+With rep_x held low the replica stays 288 mV above the fresh 1 on all four pulses. The copy prints no figure, as it should for this case (the row replica_written_from_zero then fails): the replica is never written to 0, the replica WBL never falls, and the gap is far beyond 20 mV.
 
 ## Not run
 
