@@ -4,7 +4,9 @@
 * input pair 3 x 0.3 um: the margin bench sees a 26 mV sigma at ss_cold, kickback mismatch included
 XN1 d1 rbl tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 d2 vloc tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2 um tail: the latch decides in about 0.2 ns at tt, inside the strobe's high phase
 XN0 tail sa_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um cross-coupled pairs: regeneration fast against 2 fF of output wire, small load on the pair
 XN3 o1 o2 d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4 o2 o1 d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3 o1 o2 vvdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,6 +20,7 @@ XV vloc sa_en vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XCL vss vloc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch reset
+* minimum PMOS: restore o1, o2, d1, d2 in the 25 ns low phase, little strobe load
 XR1 o1 sa_en vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2 o2 sa_en vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR3 d1 sa_en vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,6 +28,7 @@ XR4 d2 sa_en vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * SR LATCH
 * o2 low sets q (rbl below vref), o1 low clears it
+* minimum PMOS with 0.84 um NMOS stacks: the set side pulls the stack down against the 0.42 um keeper
 XSP1 q o2 vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSP2 q qb vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN1 q o2 s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -35,6 +39,7 @@ XSN3 qb o1 s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XSN4 s2 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * WRITE MUX
+* minimum sizes: wdata has the whole clock-high phase to settle before wphase rises
 XIP1 wsel_b wsel vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN1 wsel_b wsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wdata_b = !(wsel & din | wsel_b & q)
@@ -49,6 +54,7 @@ XMN4 m3 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 
 * WRITE PRE-DRIVER
 * x = wphase & wdata_b
+* 1.68 / 0.84 um output: drives one always-on NAND2 input and 4 fF of wire in well under 1 ns
 XDP1 x_b wphase vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDP2 x_b wdata_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN1 x_b wphase s3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
