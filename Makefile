@@ -7,7 +7,7 @@ BUILD    := build
 # The pattern bench runs a shortened refresh period so that a timed pass falls inside each 2 us sleep.
 SHORT_REFRESH := 48
 
-.PHONY: all rtl synth stimuli tables sizing test clean
+.PHONY: all rtl synth stimuli tables sizing crossings test clean
 
 all: rtl synth stimuli
 
@@ -47,6 +47,12 @@ tables:
 
 sizing:
 	for script in tapram/sizing/[a-z]*.py; do $(PYTHON) -m tapram.sizing.$$(basename $$script .py) || exit 1; done
+
+# CORNER CROSSINGS
+# Each block's own deck at the crossings of the specification's ranges, outside CI. The table
+# lands in build/crossings/crossings.md.
+crossings:
+	$(PYTHON) -m tapram.crossings -j 2
 
 # TESTS
 test:

@@ -122,7 +122,14 @@ XDL2 vvdd dn3 dl2 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
 XDL3 vvdd dn3 dl3 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
 XDL4 vvdd dn3 dl4 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
 Cwdn3 dn3 vss 11.2f
-Cmargin dn3 vss 10f  ; keeps dtog behind the slowest row at every corner
+* Six spare row-gate inputs keep dtog behind the slowest row at every corner. Gates, not a
+* fixed capacitor, so the extra delay tracks the real fanout over process and temperature.
+XDM0 vvdd dn3 dm0 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
+XDM1 vvdd dn3 dm1 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
+XDM2 vvdd dn3 dm2 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
+XDM3 vvdd dn3 dm3 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
+XDM4 vvdd dn3 dm4 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
+XDM5 vvdd dn3 dm5 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
 XDR vvdd dn3 dn4 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84
 XDRI dn4 dtog vvdd vdd vss tapram_dec_inv wn=0.84 wp=1.68
 XDL5 vvdd dtog dl5 vvdd vdd vss tapram_dec_nand2 wn=0.84 wp=0.84  ; stands in for the two word-line driver NAND2s

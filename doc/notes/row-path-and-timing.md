@@ -4,7 +4,7 @@ The row path is a static decoder, a word-line driver per row and the timing bloc
 
 ## Decoder
 
-Two 2-to-4 predecoders (NAND2 and inverter) drive 56 um predecode lines, and a NAND2 and inverter per row give dec0..dec15. The dummy decode row takes tog through the same five stages as the slowest address path (inverter, predecoder, row gate), with tog always on the slower bottom input of each NAND2 and each stage loaded like its real counterpart. A further 10 fF on its predecode line keeps dtog behind the slowest dec line. dtog is the complement of tog.
+Two 2-to-4 predecoders (NAND2 and inverter) drive 56 um predecode lines, and a NAND2 and inverter per row give dec0..dec15. The dummy decode row takes tog through the same five stages as the slowest address path (inverter, predecoder, row gate), with tog always on the slower bottom input of each NAND2 and each stage loaded like its real counterpart. Six spare row-gate inputs on its predecode line keep dtog behind the slowest dec line. dtog is the complement of tog.
 
 ## Word-line drivers
 
