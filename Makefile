@@ -7,9 +7,9 @@ BUILD    := build
 # The pattern bench runs a shortened refresh period so that a timed pass falls inside each 2 us sleep.
 SHORT_REFRESH := 48
 
-.PHONY: all rtl synth stimuli tables sizing test clean
+.PHONY: all rtl synth stimuli layout tables sizing test clean
 
-all: rtl synth stimuli
+all: rtl synth stimuli layout
 
 # RTL FOR D_COSIM
 rtl: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_short_period.vvp
@@ -40,6 +40,12 @@ stimuli: $(BUILD)/stimuli/access.vec
 
 $(BUILD)/stimuli/access.vec: tapram/stimulus.py
 	$(PYTHON) -m tapram.stimulus $(BUILD)/stimuli
+
+# DRAWN CORE
+layout: $(BUILD)/layout/tapram_array.gds
+
+$(BUILD)/layout/tapram_array.gds: layout/tapram_array.py
+	$(PYTHON) layout/tapram_array.py $@
 
 # TABLES AND SIZING
 tables:
