@@ -1,43 +1,45 @@
 .subckt tapram_cell wwl wbl rwl rbl vss
 * L 0.5: 1.1 pA of channel leak into a stored 0 at ff_hot, a seventh of L 0.15, and still writes 0.84 V at ss_cold
-XW wbl wwl sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XW wbl wwl sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 * 0.5 um^2 gate holds SN: 3.2 fF with a written 1 at ss_cold
-XS mid sn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The source butts on the cell's substrate tap. mid is one poly space long, and its area is split
+* between the two devices.
+XS mid sn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.0882 as=0.252 pd=1.05 ps=2.28
 * width of the storage device, so the stack keeps one diffusion
-XR rbl rwl mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR rbl rwl mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.0882 pd=2.25 ps=1.05
 .ends tapram_cell
 
 .subckt tapram_replica wwl wbl rwl rbl vss
-XWA wbl wwl sna vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA mida sna vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XWB wbl wwl snb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSB midb snb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWA wbl wwl sna vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSA mida sna vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.0882 as=0.252 pd=1.05 ps=2.28
+XWB wbl wwl snb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XSB midb snb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.6 ad=0.0882 as=0.252 pd=1.05 ps=2.28
 * mirrored pair: one shared drain on rbl, so each select device carries half of a data cell's drain
-XRA rbl rwl mida vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XRB rbl rwl midb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XRA rbl rwl mida vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.0882 pd=1.12 ps=1.05
+XRB rbl rwl midb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.0882 pd=1.12 ps=1.05
 .ends tapram_replica
 
 .subckt tapram_array rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl_rep rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rbl_rep pre_b vvdd vdd vss
 
 * PRECHARGE
 * 0.84 um: restores 30 fF from vss in under 1 ns at ss_cold, well inside the 25 ns low phase
-XP0 rbl0 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1 rbl1 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP2 rbl2 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP3 rbl3 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP4 rbl4 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP5 rbl5 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP6 rbl6 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP7 rbl7 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP8 rbl8 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP9 rbl9 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP10 rbl10 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP11 rbl11 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP12 rbl12 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP13 rbl13 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP14 rbl14 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP15 rbl15 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPREP rbl_rep pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP0 rbl0 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP1 rbl1 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP2 rbl2 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP3 rbl3 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP4 rbl4 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP5 rbl5 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP6 rbl6 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP7 rbl7 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP8 rbl8 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP9 rbl9 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP10 rbl10 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP11 rbl11 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP12 rbl12 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP13 rbl13 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP14 rbl14 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XP15 rbl15 pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+XPREP rbl_rep pre_b vvdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 
 * CELLS
 XC0_0 wwl0 wbl0 rwl0 rbl0 vss tapram_cell
@@ -313,73 +315,81 @@ XC15_14 wwl15 wbl14 rwl15 rbl14 vss tapram_cell
 XC15_15 wwl15 wbl15 rwl15 rbl15 vss tapram_cell
 XREP15 wwl15 wbl_rep rwl15 rbl_rep vss tapram_replica
 
-* WIRE LOADS
-* word lines cross 16 data and 2 replica columns at 3.5 um, bitlines 16 rows at 3.5 um, 0.2 fF/um
-CRWL0 rwl0 vss 12.6f
-CWWL0 wwl0 vss 12.6f
-CRWL1 rwl1 vss 12.6f
-CWWL1 wwl1 vss 12.6f
-CRWL2 rwl2 vss 12.6f
-CWWL2 wwl2 vss 12.6f
-CRWL3 rwl3 vss 12.6f
-CWWL3 wwl3 vss 12.6f
-CRWL4 rwl4 vss 12.6f
-CWWL4 wwl4 vss 12.6f
-CRWL5 rwl5 vss 12.6f
-CWWL5 wwl5 vss 12.6f
-CRWL6 rwl6 vss 12.6f
-CWWL6 wwl6 vss 12.6f
-CRWL7 rwl7 vss 12.6f
-CWWL7 wwl7 vss 12.6f
-CRWL8 rwl8 vss 12.6f
-CWWL8 wwl8 vss 12.6f
-CRWL9 rwl9 vss 12.6f
-CWWL9 wwl9 vss 12.6f
-CRWL10 rwl10 vss 12.6f
-CWWL10 wwl10 vss 12.6f
-CRWL11 rwl11 vss 12.6f
-CWWL11 wwl11 vss 12.6f
-CRWL12 rwl12 vss 12.6f
-CWWL12 wwl12 vss 12.6f
-CRWL13 rwl13 vss 12.6f
-CWWL13 wwl13 vss 12.6f
-CRWL14 rwl14 vss 12.6f
-CWWL14 wwl14 vss 12.6f
-CRWL15 rwl15 vss 12.6f
-CWWL15 wwl15 vss 12.6f
-CRBL0 rbl0 vss 11.2f
-CWBL0 wbl0 vss 11.2f
-CRBL1 rbl1 vss 11.2f
-CWBL1 wbl1 vss 11.2f
-CRBL2 rbl2 vss 11.2f
-CWBL2 wbl2 vss 11.2f
-CRBL3 rbl3 vss 11.2f
-CWBL3 wbl3 vss 11.2f
-CRBL4 rbl4 vss 11.2f
-CWBL4 wbl4 vss 11.2f
-CRBL5 rbl5 vss 11.2f
-CWBL5 wbl5 vss 11.2f
-CRBL6 rbl6 vss 11.2f
-CWBL6 wbl6 vss 11.2f
-CRBL7 rbl7 vss 11.2f
-CWBL7 wbl7 vss 11.2f
-CRBL8 rbl8 vss 11.2f
-CWBL8 wbl8 vss 11.2f
-CRBL9 rbl9 vss 11.2f
-CWBL9 wbl9 vss 11.2f
-CRBL10 rbl10 vss 11.2f
-CWBL10 wbl10 vss 11.2f
-CRBL11 rbl11 vss 11.2f
-CWBL11 wbl11 vss 11.2f
-CRBL12 rbl12 vss 11.2f
-CWBL12 wbl12 vss 11.2f
-CRBL13 rbl13 vss 11.2f
-CWBL13 wbl13 vss 11.2f
-CRBL14 rbl14 vss 11.2f
-CWBL14 wbl14 vss 11.2f
-CRBL15 rbl15 vss 11.2f
-CWBL15 wbl15 vss 11.2f
-CRBLREP rbl_rep vss 11.2f
-CWBLREP wbl_rep vss 11.2f
-CPRE pre_b vss 12.6f
+* DUMMY ROWS
+* Edge rows on the bitlines with their word lines at vss, so each bitline carries two more
+* drains, and the replica bitline two more shared ones.
+XBOT0 vss wbl0 vss rbl0 vss tapram_cell
+XBOT1 vss wbl1 vss rbl1 vss tapram_cell
+XBOT2 vss wbl2 vss rbl2 vss tapram_cell
+XBOT3 vss wbl3 vss rbl3 vss tapram_cell
+XBOT4 vss wbl4 vss rbl4 vss tapram_cell
+XBOT5 vss wbl5 vss rbl5 vss tapram_cell
+XBOT6 vss wbl6 vss rbl6 vss tapram_cell
+XBOT7 vss wbl7 vss rbl7 vss tapram_cell
+XBOT8 vss wbl8 vss rbl8 vss tapram_cell
+XBOT9 vss wbl9 vss rbl9 vss tapram_cell
+XBOT10 vss wbl10 vss rbl10 vss tapram_cell
+XBOT11 vss wbl11 vss rbl11 vss tapram_cell
+XBOT12 vss wbl12 vss rbl12 vss tapram_cell
+XBOT13 vss wbl13 vss rbl13 vss tapram_cell
+XBOT14 vss wbl14 vss rbl14 vss tapram_cell
+XBOT15 vss wbl15 vss rbl15 vss tapram_cell
+XBOTREP vss wbl_rep vss rbl_rep vss tapram_replica
+XTOP0 vss wbl0 vss rbl0 vss tapram_cell
+XTOP1 vss wbl1 vss rbl1 vss tapram_cell
+XTOP2 vss wbl2 vss rbl2 vss tapram_cell
+XTOP3 vss wbl3 vss rbl3 vss tapram_cell
+XTOP4 vss wbl4 vss rbl4 vss tapram_cell
+XTOP5 vss wbl5 vss rbl5 vss tapram_cell
+XTOP6 vss wbl6 vss rbl6 vss tapram_cell
+XTOP7 vss wbl7 vss rbl7 vss tapram_cell
+XTOP8 vss wbl8 vss rbl8 vss tapram_cell
+XTOP9 vss wbl9 vss rbl9 vss tapram_cell
+XTOP10 vss wbl10 vss rbl10 vss tapram_cell
+XTOP11 vss wbl11 vss rbl11 vss tapram_cell
+XTOP12 vss wbl12 vss rbl12 vss tapram_cell
+XTOP13 vss wbl13 vss rbl13 vss tapram_cell
+XTOP14 vss wbl14 vss rbl14 vss tapram_cell
+XTOP15 vss wbl15 vss rbl15 vss tapram_cell
+XTOPREP vss wbl_rep vss rbl_rep vss tapram_replica
+
+* DUMMY COLUMNS
+* Edge columns on the word lines with their bitlines at vss, one beside column 0 and one
+* outside the replica pair.
+XLEFT0 wwl0 vss rwl0 vss vss tapram_cell
+XLEFT1 wwl1 vss rwl1 vss vss tapram_cell
+XLEFT2 wwl2 vss rwl2 vss vss tapram_cell
+XLEFT3 wwl3 vss rwl3 vss vss tapram_cell
+XLEFT4 wwl4 vss rwl4 vss vss tapram_cell
+XLEFT5 wwl5 vss rwl5 vss vss tapram_cell
+XLEFT6 wwl6 vss rwl6 vss vss tapram_cell
+XLEFT7 wwl7 vss rwl7 vss vss tapram_cell
+XLEFT8 wwl8 vss rwl8 vss vss tapram_cell
+XLEFT9 wwl9 vss rwl9 vss vss tapram_cell
+XLEFT10 wwl10 vss rwl10 vss vss tapram_cell
+XLEFT11 wwl11 vss rwl11 vss vss tapram_cell
+XLEFT12 wwl12 vss rwl12 vss vss tapram_cell
+XLEFT13 wwl13 vss rwl13 vss vss tapram_cell
+XLEFT14 wwl14 vss rwl14 vss vss tapram_cell
+XLEFT15 wwl15 vss rwl15 vss vss tapram_cell
+XLEFTBOT vss vss vss vss vss tapram_cell
+XLEFTTOP vss vss vss vss vss tapram_cell
+XRIGHT0 wwl0 vss rwl0 vss vss tapram_cell
+XRIGHT1 wwl1 vss rwl1 vss vss tapram_cell
+XRIGHT2 wwl2 vss rwl2 vss vss tapram_cell
+XRIGHT3 wwl3 vss rwl3 vss vss tapram_cell
+XRIGHT4 wwl4 vss rwl4 vss vss tapram_cell
+XRIGHT5 wwl5 vss rwl5 vss vss tapram_cell
+XRIGHT6 wwl6 vss rwl6 vss vss tapram_cell
+XRIGHT7 wwl7 vss rwl7 vss vss tapram_cell
+XRIGHT8 wwl8 vss rwl8 vss vss tapram_cell
+XRIGHT9 wwl9 vss rwl9 vss vss tapram_cell
+XRIGHT10 wwl10 vss rwl10 vss vss tapram_cell
+XRIGHT11 wwl11 vss rwl11 vss vss tapram_cell
+XRIGHT12 wwl12 vss rwl12 vss vss tapram_cell
+XRIGHT13 wwl13 vss rwl13 vss vss tapram_cell
+XRIGHT14 wwl14 vss rwl14 vss vss tapram_cell
+XRIGHT15 wwl15 vss rwl15 vss vss tapram_cell
+XRIGHTBOT vss vss vss vss vss tapram_cell
+XRIGHTTOP vss vss vss vss vss tapram_cell
 .ends tapram_array
