@@ -5,6 +5,13 @@ tapram read access: row 15 after row 7 with the opposite data, twice
 .include $ROOT/bench/include/host.spice
 .include $ROOT/bench/include/macro_rtl.spice
 .include $ROOT/spice/tapram.spice
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/column.spice
+.include $ROOT/spice/decoder.spice
+.include $ROOT/spice/wl_driver.spice
+.include $ROOT/spice/timing.spice
+.include $ROOT/spice/header.spice
+.include $ROOT/spice/aon.spice
 
 * MACRO
 xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready pgood vdd vss tapram_macro
