@@ -7,7 +7,7 @@ BUILD    := build
 # The pattern bench runs a shortened refresh period so that a timed pass falls inside each 2 us sleep.
 SHORT_REFRESH := 48
 
-.PHONY: all rtl synth stimuli layout tables sizing test clean
+.PHONY: all rtl synth stimuli tables sizing test clean
 
 all: rtl synth stimuli layout
 
@@ -42,10 +42,21 @@ $(BUILD)/stimuli/access.vec: tapram/stimulus.py
 	$(PYTHON) -m tapram.stimulus $(BUILD)/stimuli
 
 # DRAWN CORE
+.PHONY: layout plot loads
+
 layout: $(BUILD)/layout/tapram_array.gds
 
 $(BUILD)/layout/tapram_array.gds: layout/tapram_array.py
 	$(PYTHON) layout/tapram_array.py $@
+
+# The picture is committed, so remake it after a layout change.
+plot: $(BUILD)/layout/tapram_array.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< doc/tapram_array_layout.png
+
+# Read bitline loads at the sense inputs, on the extracted core at tt
+loads: $(BUILD)/layout/tapram_array.gds
+	signoff extract signoff/tapram_array.toml
+	cd layout && ngspice -b bitline_load.sp
 
 # TABLES AND SIZING
 tables:
