@@ -1,4 +1,5 @@
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -25,8 +26,8 @@ HEIGHT = 2.88  # row pitch, um
 ROWS = 16
 COLUMNS = 16
 
-# Everything near the right edge of a cell is placed from it, since the read drain is centred on
-# that edge: a mirrored neighbour then lands its drain on the same spot and the two share it.
+# Shapes are placed from the cell's right edge, on which the read drain and the read word-line
+# contact are centred. A mirrored neighbour lands both on the same spots and shares them.
 R = WIDTH
 
 # Local positions of the vertical lines and the row bands
@@ -48,11 +49,10 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-def via_stack(cell, x, y, metal2=True):
+def via_stack(cell, x, y):
     box(cell, MET1, x - 0.13, y - 0.17, x + 0.13, y + 0.17)
     box(cell, VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    if metal2:
-        box(cell, MET2, x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+    box(cell, MET2, x - 0.13, y - 0.17, x + 0.13, y + 0.17)
 
 
 def contact(cell, x, y):
@@ -62,7 +62,7 @@ def contact(cell, x, y):
 def bit_cell():
     cell = gdstk.Cell("tapram_cell")
 
-    # READ STACK: butted tap, storage device, mid, read-select device, drain on the right edge
+    # READ STACK
     box(cell, TAP, R - 1.725, 0.46, R - 1.4, 1.30)
     box(cell, PSDM, *TAP_IMPLANT)
     box(cell, DIFF, R - 1.4, 0.46, R + 0.145, 1.30)
@@ -96,7 +96,7 @@ def bit_cell():
     for x, y in ((R - 1.375, VSS_Y), (R, RWL_Y), (R, 0.88), (WBL_X, 2.06), (R - 1.23, WWL_Y)):
         box(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
-    # METAL 1: word lines and vss across the row, pads up to the bitlines
+    # METAL 1
     box(cell, MET1, 0, RWL_Y - 0.13, R, RWL_Y + 0.13)
     box(cell, MET1, 0, 1.20, R, 1.74)
     box(cell, MET1, 0, WWL_Y - 0.13, R, WWL_Y + 0.13)
@@ -104,7 +104,7 @@ def bit_cell():
     via_stack(cell, WBL_X, 2.06)
     via_stack(cell, VSS_X, VSS_Y)
 
-    # METAL 2: bitlines and a vss line between them, over the storage node
+    # METAL 2
     for x in (RBL_X, WBL_X, VSS_X):
         box(cell, MET2, x - 0.07, 0, x + 0.07, HEIGHT)
     return cell
@@ -140,7 +140,7 @@ def main():
     for column in columns:
         for row in rows:
             if column in mirrored:
-                top.add(gdstk.Reference(cell, (origin(column) + WIDTH, row_y(row)), rotation=3.141592653589793, x_reflection=True))
+                top.add(gdstk.Reference(cell, (origin(column) + WIDTH, row_y(row)), rotation=math.pi, x_reflection=True))
             else:
                 top.add(gdstk.Reference(cell, (origin(column), row_y(row))))
 
