@@ -36,7 +36,7 @@ The dummies are in spice/array.spice with the same ties, so LVS matches device f
 
 ## Extracted figures
 
-From `signoff run signoff/tapram_array.toml -j 2` (Magic, capacitance only). 
+From `signoff run signoff/tapram_array.toml -j 2` on commit 0026004 (Magic, capacitance only).
 
 | Figure | Value |
 |---|---|
@@ -71,7 +71,7 @@ With two cells pulling rbl_rep, a data 1 of the same age has fallen by C_rep / (
 
 ## Benches on the extracted core
 
-Read access with the core extracted and every other block on its schematic (access deck at commit 9a7dc6f of this branch, decoder and columns as of 49951c1):
+The read access row of `signoff run signoff/tapram_array.toml -j 2` (commit 0026004, the other blocks as of 49951c1), with the core extracted and every other block on its schematic:
 
 | Corner | t_access_ns | ngspice analysis time | Iterations |
 |---|---|---|---|
@@ -79,6 +79,26 @@ Read access with the core extracted and every other block on its schematic (acce
 | ss_cold | 3.16 ns | 351 s | 23,144 |
 | ff_hot | 1.04 ns | 313 s | 20,908 |
 
-On the schematic the access bench gave 1.27 ns at tt and 2.56 ns at ss_cold, and took 236 s at tt. The extracted core has 6,000 coupling capacitors and makes the whole-macro decks about 40 % slower.
+In a configuration of kind analog, signoff also extracts the kit cells of the dout path (buffer, isolation cell, latch). Two more runs of the access deck at tt separate that from the core:
 
-Inner nets keep their schematic names in the extracted netlist (x1/n becomes x1_n), and signoff turns a deck's `xarray.xc0_0.sn` into `xarray.xc0_0_sn` on its own. The two storage nodes of a replica pair are symmetric, so LVS cannot name them. Every storage node is therefore labelled in li1 in the top cell (`xc<row>_<column>_sn`, `xrep<row>_sna` on cell A, `xrep<row>_snb` on cell B), which also keeps them probeable under a layout fault. The replica deck at ss_cold and two margin samples at ss_cold ran with their `.ic` and probes on these nets.
+| Run | Core | Kit cells | t_access_ns | Analysis time |
+|---|---|---|---|---|
+| `signoff run signoff/tapram_array.toml` | extracted | extracted | 1.51 ns | 338 s |
+| `signoff sim signoff/tapram.toml access --corner tt` | extracted | schematic | 1.33 ns | 274 s |
+| `signoff sim signoff/tapram_array.toml access --corner tt --schematic` | schematic, with dummies and no wire loads | schematic | 1.16 ns | 216 s |
+
+The schematic with estimated wire loads had given 1.27 ns in 236 s. The extraction's 6,000 coupling capacitors make a whole-macro run about 27 % slower at the same iteration count, so every macro bench of signoff/tapram.toml should be expected to take about a quarter more CPU than on the schematic.
+
+Inner nets keep their schematic names in the extracted netlist (x1/n becomes x1_n), and signoff turns a deck's `xarray.xc0_0.sn` into `xarray.xc0_0_sn` on its own. The two storage nodes of a replica pair are symmetric, so LVS cannot name them. Every storage node is therefore labelled in li1 in the top cell (`xc<row>_<column>_sn`, `xrep<row>_sna` on cell A, `xrep<row>_snb` on cell B), which also keeps them probeable under a layout fault. The replica deck at ss_cold (replica_gap_mv = -10.7 mV) and two margin samples at ss_cold (read_margin_mv = 153.8 and 165.9 mV, too few samples for a 3-sigma figure) ran on the extracted core with their `.ic` and probes on these nets (`signoff sim signoff/tapram.toml`). The retention deck needs a change of its own, described in the note "Retention bench stops on the extracted core".
+
+## Sign-off CPU
+
+The whole of `signoff run signoff/tapram_array.toml -j 2` on commit 9f93bf2 ends in SIGNOFF PASS and took 1,074 s of CPU (11 min 40 s on 2 cores). The first three checks were timed again alone (`--only`, user and system time of the whole command).
+
+| Check | CPU |
+|---|---|
+| drc (Magic full rules and the kit's KLayout deck) | 8.2 s |
+| lvs (Magic extraction, netgen) | 3.1 s |
+| pex | 3.6 s |
+| spec: access at tt, ss_cold, ff_hot | 339, 340 and 290 s of ngspice analysis, about 1,040 s with model loading and the post script |
+| faults (LVS on the patched copy) | 2 s |
