@@ -12,7 +12,7 @@ The column pitch is 2.2 um and the row pitch 2.88 um, so a cell takes 6.34 um².
 - Metal 1 runs along the row: rwl, a 0.54 um vss line over the storage node, and wwl. Metal 2 runs along the column: wbl, a vss line and rbl, each 0.58 um from the next.
 - Every cell has its own butted tap, so no diffusion is more than a few microns from a tap.
 
-The read word-line contact is also centred on the cell's right edge. A mirrored neighbour then lands its contact on the same spot. Two separate contacts there would be 0.14 um apart, under the 0.17 um contact spacing.
+The read word-line contact is also centred on the cell's right edge. A mirrored neighbour then lands its contact and poly pad on the same spot. Two separate contacts there would be 0.14 um apart, under the 0.17 um contact spacing, and the two pads 0.04 um apart.
 
 ## Floorplan
 
@@ -24,7 +24,7 @@ The read word-line contact is also centred on the cell's right edge. A mirrored 
 | 17 | replica cell B, mirrored onto A's drain |
 | 18 | dummy, mirrored, bitlines tied to vss |
 
-Rows -1 and 16 are dummy rows on the bitlines, with their word lines tied to vss. The precharge row (17 pfets, w 0.84, l 0.15) lies above row 16 in its own n-well, with an n tap strip to vdd, and the bitlines, vss lines and pins leave at the bottom edge. The two replica write bitlines are joined in metal 1 under the array.
+Rows -1 and 16 are dummy rows on the bitlines, with their word lines tied to vss. The precharge row (17 pfets, w 0.84, l 0.15) lies above row 16 in its own n-well, with an n tap strip to vdd. The bitlines and the vss lines leave at the bottom edge, where their pins are, and the word lines, pre_b, vvdd and vdd have their pins at the left edge. The two replica write bitlines are joined in metal 1 under the array.
 
 The dummies are in spice/array.spice with the same ties, so LVS matches device for device (1097 devices, 70 ports). Each bitline carries two dummy drains, and the replica bitline two shared ones.
 
