@@ -9,7 +9,7 @@ SHORT_REFRESH := 48
 
 .PHONY: all rtl synth stimuli tables sizing crossings test clean
 
-all: rtl synth stimuli
+all: rtl synth stimuli layout
 
 # RTL FOR D_COSIM
 rtl: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_short_period.vvp
@@ -40,6 +40,23 @@ stimuli: $(BUILD)/stimuli/access.vec
 
 $(BUILD)/stimuli/access.vec: tapram/stimulus.py
 	$(PYTHON) -m tapram.stimulus $(BUILD)/stimuli
+
+# DRAWN CORE
+.PHONY: layout plot loads
+
+layout: $(BUILD)/layout/tapram_array.gds
+
+$(BUILD)/layout/tapram_array.gds: layout/tapram_array.py
+	$(PYTHON) layout/tapram_array.py $@
+
+# The picture is committed, so remake it after a layout change.
+plot: $(BUILD)/layout/tapram_array.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< doc/tapram_array_layout.png
+
+# Read bitline loads at the sense inputs, on the extracted core at tt
+loads: $(BUILD)/layout/tapram_array.gds
+	signoff extract signoff/tapram_array.toml
+	cd layout && ngspice -b bitline_load.sp
 
 # TABLES AND SIZING
 tables:
