@@ -57,7 +57,7 @@ BUDGETS = {
     "timing_pulse": [("tw_ns", 8.0, 20.0)],
     "timing_read": [("skew_sa_ps", None, 200.0), ("vbl1_v", None, "vdd-0.25"), ("vbl0_v", "vdd-0.15", None),
                     ("old15_v", None, 0.05), ("old7_v", None, 0.05)],
-    "header": [("t_startup_ns", None, 100.0), ("t_pgood_ns", None, 100.0)],
+    "header": [("t_startup_ns", None, 100.0), ("t_pgood_ns", None, 100.0), ("i_inrush_ma", None, 5.0)],
 }
 
 
@@ -90,7 +90,8 @@ def placed_deck(deck, crossing, folder, models):
         title, body = text.split("\n", 1)
         blocks = "".join(f".include {block}\n" for block in sorted((ROOT / "spice").glob("*.spice"))
                          if f"$ROOT/spice/{block.name}" not in text)
-        text = f"{title}\n.include {models}\n.temp {crossing.temp}\n{blocks}{body}".replace("$ROOT", str(ROOT))
+        cells = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+        text = f"{title}\n.include {models}\n.include {cells}\n.temp {crossing.temp}\n{blocks}{body}".replace("$ROOT", str(ROOT))
     elif found != 1:
         raise SystemExit(f"{deck.name}: no single kit .lib line to replace")
     text = re.sub(r"^\.temp\s+\S+", f".temp {crossing.temp}", text, flags=re.M)
