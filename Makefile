@@ -68,7 +68,8 @@ sizing:
 # CORNER CROSSINGS
 # Each block's own deck at the crossings of the specification's ranges, outside CI. The table
 # lands in build/crossings/crossings.md.
-crossings:
+crossings: layout
+	signoff extract signoff/tapram_array.toml
 	$(PYTHON) -m tapram.crossings -j 2
 
 # TESTS

@@ -78,6 +78,21 @@ def model_library(crossing, folder):
     return path
 
 
+def extracted_array(folder):
+    """Include lines for the drawn core's extraction and the schematic's other cells.
+
+    The array has lost its estimated wire loads to the layout, so a deck that places it whole
+    takes the extraction that the sign-off writes.
+    """
+    extracted = ROOT / "build" / "extracted" / "tapram_array.spice"
+    if not extracted.exists():
+        raise SystemExit(f"{extracted} is missing: run `signoff extract signoff/tapram_array.toml` first")
+    schematic = (ROOT / "spice" / "array.spice").read_text()
+    cells = re.sub(r"^\.subckt tapram_array\b.*?^\.ends tapram_array\s*$", "", schematic, flags=re.M | re.S)
+    (folder / "array_cells.spice").write_text(cells)
+    return f".include {folder / 'array_cells.spice'}\n.include {extracted}"
+
+
 def placed_deck(deck, crossing, folder, models):
     """The deck with this crossing's models, supply and temperature, and absolute paths.
 
@@ -99,6 +114,8 @@ def placed_deck(deck, crossing, folder, models):
     if supplies != 1:
         raise SystemExit(f"{deck.name}: no single supply parameter (vsup or vdd) to set")
     text = text.replace("/opt/pdk", os.environ["PDK_ROOT"]).replace("../../spice/", f"{ROOT}/spice/")
+    if re.search(r"^x\S*\s.*\btapram_(array|core)\s*$", text, flags=re.M | re.I):
+        text = text.replace(f".include {ROOT}/spice/array.spice", extracted_array(folder))
     path = folder / deck.name
     path.write_text(text)
     return path
