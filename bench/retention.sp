@@ -1,33 +1,44 @@
-tapram retention: a stored 1 and a stored 0 held under sleep bias, read every 1 us
+tapram retention: a stored 1 and a stored 0 held with the periphery gated, read every 5 us
 .param vdd=1.8 vref_drop=0.2
+.param spacing=5u reads=11
+.csparam spacing={spacing}
+.csparam reads={reads}
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/decoder.spice
 .include $ROOT/spice/wl_driver.spice
 .include $ROOT/spice/timing.spice
 .include $ROOT/spice/aon.spice
+.include $ROOT/spice/header.spice
 
 * SUPPLIES
-* vvdd is tied to vdd and the header is left out, so the periphery stays powered between reads.
-* The cells still see the sleep bias, because iso holds every WBL at vdd and every word line at vss.
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-vrail vvdd vdd 0
 
-* LOGIC INPUTS
-* One write cycle at 2 ns puts 1 in column 0 and 0 in column 1 of row 0, then iso rises at 50 ns.
-* Read k opens iso at k us - 5 ns and raises clk at k us for 10 ns, which holds the strobe at every
-* corner. act follows clk by 0.4 ns, as from the sequencer, and falls 8 ns later, before clk falls,
-* so the read is never written back.
+* WRITE
+* One write cycle at 2 ns puts 1 in column 0 and 0 in column 1 of row 0. iso rises at 50 ns and
+* the header turns off one cycle later, as after the last write of a pass.
 vclk_w clk_w 0 pwl(0 0 2n 0 2.1n {vdd} 27n {vdd} 27.1n 0)
-vclk_r clk_s clk_w pulse(0 {vdd} 1u 100p 100p 9.9n 1u)
 vact_w act_w 0 pwl(0 {vdd} 48n {vdd} 48.1n 0)
-vact_r act_s act_w pulse(0 {vdd} 1.0004u 100p 100p 7.5n 1u)
 vtog_w tog_w 0 pwl(0 0 2.4n 0 2.5n {vdd})
-vtog_r tog_s tog_w pulse(0 {-vdd} 1.0004u 100p 100p 0.9999u 2u)
 viso_w iso_w 0 pwl(0 0 50n 0 50.1n {vdd})
-viso_r iso_s iso_w pulse(0 {-vdd} 0.995u 100p 100p 16.9n 1u)
+vhdr_w hdr_w 0 pwl(0 {vdd} 100.4n {vdd} 100.5n 0)
 vwsel wsel_s 0 pwl(0 {vdd} 48n {vdd} 48.1n 0)
+
+* READS
+* Read k at k * spacing follows the sequencer's timed pass, its outputs 0.4 ns after each edge.
+* The header turns on one cycle before the edge that samples pgood, iso falls at that edge, the
+* read edge comes next, iso rises one cycle later and the header turns off one cycle after that.
+* clk pulses at the read alone, since the edges in between find act low and cost time points.
+* It is high for 10 ns, which holds the strobe at every corner, and act falls before clk does,
+* so the read is never written back.
+vclk_r clk_s clk_w pulse(0 {vdd} {spacing} 100p 100p 9.9n {spacing})
+vact_r act_s act_w pulse(0 {vdd} {spacing+0.4n} 100p 100p 7.5n {spacing})
+vtog_r tog_s tog_w pulse(0 {-vdd} {spacing+0.4n} 100p 100p {spacing-0.2n} {2*spacing})
+viso_r iso_s iso_w pulse(0 {-vdd} {spacing-49.6n} 100p 100p 99.9n {spacing})
+vhdr_r hdr_s hdr_w pulse(0 {vdd} {spacing-99.6n} 100p 100p 199.9n {spacing})
+
+* INPUTS THROUGH 1 KOHM
 vrow row_s 0 0
 vuread uread_s 0 0
 vone one_s 0 {vdd}
@@ -36,6 +47,7 @@ rclk clk_s clk 1k
 ract act_s act 1k
 rtog tog_s tog 1k
 riso iso_s iso 1k
+rhdr hdr_s hdr_en 1k
 rwsel wsel_s wsel 1k
 rrow0 row_s row0 1k
 rrow1 row_s row1 1k
@@ -45,6 +57,10 @@ ruread uread_s uread 1k
 rdin0 one_s din0 1k
 rdin1 row_s din1 1k
 rref vref_s vref 1k
+
+* POWER
+xheader hdr_en vvdd pgood vdd vss tapram_header
+cpgood pgood vss 5f
 
 * ROW PATH
 xdecoder row0 row1 row2 row3 tog dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 dtog vvdd vdd vss tapram_decoder
@@ -68,30 +84,50 @@ xedge vdd vss iso x0 x1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss 
 
 .control
 set num_threads=1
-save clk sa_en iso q0 q1 rbl0 rbl1 rwl0 wwl0 v(xarray.xc0_0.sn) v(xarray.xc0_1.sn)
+save clk sa_en iso q0 q1 vvdd pgood hdr_en v(xarray.xc0_0.sn) v(xarray.xc0_1.sn)
 let vnow = @vsup[dc]
 let half = vnow/2
-let reads = 60
-tran 50p 60.02u 0 250n
+let stop = reads*spacing + 20n
+tran 50p $&stop 0 500n
 
 * WRITE
+let last = reads*spacing
 meas tran sn_one find v(xarray.xc0_0.sn) at=0.9u
 meas tran sn_zero find v(xarray.xc0_1.sn) at=0.9u
-meas tran end_one find v(xarray.xc0_0.sn) at=60u
-meas tran end_zero find v(xarray.xc0_1.sn) at=60u
-echo "storage nodes (V): 1 from $&sn_one to $&end_one, 0 from $&sn_zero to $&end_zero over 0.9 to 60 us"
+meas tran end_one find v(xarray.xc0_0.sn) at=$&last
+meas tran end_zero find v(xarray.xc0_1.sn) at=$&last
+echo "storage nodes (V): 1 from $&sn_one to $&end_one, 0 from $&sn_zero to $&end_zero over 0.9 to $&last s"
 
 * READS
-* q0 must read 1 and q1 must read 0, 9 ns after clk rises
+* Each read needs the rail gated below 50 mV before the header turns on, pgood high before the
+* edge that samples it, and a strobe. q0 must then read 1 and q1 read 0, 9 ns after clk rises.
+* Every measure is primed with an impossible value, so one that fails can't pass an old result.
+let gated = vector(reads)*0
+let powered = vector(reads)*0
 let strobed = vector(reads)*0
 let good = vector(reads)*0
 let k = 1
 while k <= reads
-  let t0 = k*1u
+  let t0 = k*spacing
+  let t_off = t0 - 101n
+  let t_pgood = t0 - 50.1n
   let t1 = t0 + 9n
+  let rail = 99
+  let power = -99
+  let peak = -99
+  let one = -99
+  let zero = 99
+  meas tran rail find v(vvdd) at=$&t_off
+  meas tran power find v(pgood) at=$&t_pgood
   meas tran peak max v(sa_en) from=$&t0 to=$&t1
   meas tran one find v(q0) at=$&t1
   meas tran zero find v(q1) at=$&t1
+  if rail < 0.05
+    let gated[k-1] = 1
+  end
+  if power > half
+    let powered[k-1] = 1
+  end
   if peak > half
     let strobed[k-1] = 1
     if one > half and zero < half
@@ -102,25 +138,35 @@ while k <= reads
 end
 
 * FIGURES
-* the last read before the first wrong one; no figure if any read had no strobe
+* the time of the last read before the first wrong one; no figure if any read was not a proper one
 let k = 0
-let last = 0
+let last_good = 0
 let open = 1
 while k < reads
   if good[k] < 0.5
     let open = 0
   end
   if open > 0.5
-    let last = k + 1
+    let last_good = (k + 1)*spacing
   end
   let k = k + 1
 end
+let ungated = reads - mean(gated)*reads
+let unpowered = reads - mean(powered)*reads
 let missing = reads - mean(strobed)*reads
-if missing > 0.5
-  echo "retention: $&missing reads without a strobe, no figure"
+if ungated > 0.5
+  echo "retention: the rail was above 50 mV before $&ungated of the reads, so the periphery was not gated: no figure"
 else
-  let t_retention_us = last
-  print t_retention_us
+  if unpowered > 0.5
+    echo "retention: pgood was low at the sampling edge of $&unpowered reads: no figure"
+  else
+    if missing > 0.5
+      echo "retention: $&missing reads without a strobe: no figure"
+    else
+      let t_retention_us = last_good*1e6
+      print t_retention_us
+    end
+  end
 end
 rusage elapsed time traniter tranpoints totiter
 .endc

@@ -1,18 +1,32 @@
-# Retention on the real write path
+# Retention on the real write path, with the periphery gated
 
-The retention deck writes row 0 through tapram_decoder, tapram_wl_driver, tapram_timing and the always-on WBL stage of tapram_aon at 1.62 V, with a 1 in column 0 and a 0 in column 1. iso then rises, so the always-on NAND2 parks every WBL at vdd and the clamps hold every word line at vss. Each microsecond iso falls for one short cycle, in which the real timing block opens RWL and strobes both columns. act falls before clk does, so the cycle has no write phase and the read is not written back. The header is not in the slice and vvdd is tied to vdd, so the periphery stays powered between reads. Only the cells' bias matters for retention, and that is the sleep bias.
+The retention deck writes row 0 through tapram_decoder, tapram_wl_driver, tapram_timing and the always-on WBL stage of tapram_aon at 1.62 V, with a 1 in column 0 and a 0 in column 1. iso then rises, so the always-on NAND2 parks every WBL at vdd and the clamps hold every word line at vss, and one cycle later the header (tapram_header) turns off and its rail discharge empties vvdd.
+
+The stored values are read every 5 us up to 55 us. Each read repeats the sequencer's timed pass around one read cycle, with every output 0.4 ns after its edge:
+
+| Time from the read edge | Event |
+|---|---|
+| -100 ns | hdr_en rises, the header starts up into the slice |
+| -50 ns | the edge that samples pgood: iso falls and the bitlines precharge from the new rail |
+| 0 | clk rises for 10 ns with act high for 7.5 ns: RWL opens and both columns are strobed |
+| +50 ns | iso rises |
+| +100 ns | hdr_en falls, the rail discharges |
+
+act falls before clk does, so the cycle has no write phase and the read is not written back. The clock pulses only at the read, because the edges in between find act low and cost time points. A read counts only if vvdd was below 50 mV just before the header turned on, pgood was high before the edge that samples it, and the strobe fired. If any read misses one of these the deck prints no figure. t_retention_us is the time of the last read before the first wrong one.
+
+Reads every 5 us resolve the figure to 5 us, which is enough to judge the 20 us row and the 50 us stretch row. Reads every 1 us cost about three times the CPU once each read also turns the header on and off.
 
 ## Results
 
-Schematic with estimated wire loads, ff_hot at vdd 1.62 V, nominal devices (`--samples 0`).
+Schematic with estimated wire loads, ff_hot at vdd 1.62 V, nominal devices (`signoff sim signoff/tapram.toml retention --corner ff_hot --at vdd=1.62 --samples 0`).
 
 | Figure | Value |
 |---|---|
-| Stored 1 at 0.9 us and 60 us (V) | 0.972, 0.959 |
-| Stored 0 at 0.9 us and 60 us (V) | -0.124, 0.023 |
-| Reads with a strobe | 60 of 60 |
-| t_retention_us | 60 |
+| Stored 1 at 0.9 us and 55 us (V) | 0.971, 0.958 |
+| Stored 0 at 0.9 us and 55 us (V) | -0.126, 0.016 |
+| vvdd before each turn-on (mV) | 7.5 to 7.7 |
+| pgood before its sampling edge (V) | 1.605 to 1.631 |
+| Reads correct | 11 of 11 |
+| t_retention_us | 55 |
 
-Both values read right at all 60 reads. The 0 rises by about 2.5 mV/us through the write device toward the parked WBL, so it is far from the sense threshold at 60 us.
-
-The run takes about 5 minutes of CPU, one of them the parse. The 60 short read cycles set the time steps (about 175 a cycle), and a coarser tmax for the holds changed nothing.
+The stored 0 rises by about 2.6 mV/us through the write device toward the parked WBL, so it is far from the sense threshold at 55 us.
