@@ -1,4 +1,4 @@
-tapram sleep power: entry pass, gated cycles and a wake, synthesized sequencer at transistor level
+tapram sleep power: a 16-row entry pass, gated cycles and a wake, synthesized sequencer at transistor level
 .param vdd=1.8 vref_drop=0.2
 .model tapram_stimulus d_source(input_file="$ROOT/build/stimuli/sleep_power.vec")
 .model tapram_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
@@ -20,8 +20,8 @@ xshadow clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 d
 
 .control
 set num_threads=1
-save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply) i(vsequencer) v(xmacro.hdr_en) v(xmacro.iso) v(pgood) v(xmacro.xcore.vvdd)
-tran 50p 4550n 0 1n
+save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply) i(vsequencer) v(xmacro.hdr_en) v(xmacro.iso) v(pgood) v(xmacro.xcore.vvdd) v(xmacro.xcore.wwl0) v(xmacro.xcore.wwl1) v(xmacro.xcore.wwl2) v(xmacro.xcore.wwl3) v(xmacro.xcore.wwl4) v(xmacro.xcore.wwl5) v(xmacro.xcore.wwl6) v(xmacro.xcore.wwl7) v(xmacro.xcore.wwl8) v(xmacro.xcore.wwl9) v(xmacro.xcore.wwl10) v(xmacro.xcore.wwl11) v(xmacro.xcore.wwl12) v(xmacro.xcore.wwl13) v(xmacro.xcore.wwl14) v(xmacro.xcore.wwl15)
+tran 50p 4250n 0 1n
 write tapram.raw
 rusage elapsed time traniter tranpoints totiter
 .endc

@@ -54,8 +54,9 @@ class Program:
         """Time of the rising edge that samples cycle index."""
         return (index + 1) * PERIOD
 
-    def stop(self, extra=1):
-        return self.edge(len(self.cycles) - 1 + extra)
+    def stop(self):
+        """End of the run: the edge after the last cycle, so its write phase and its dout sample are in."""
+        return self.edge(len(self.cycles))
 
     def vector_file(self):
         lines = ["* time " + " ".join(PINS)]
@@ -133,26 +134,36 @@ def pattern():
 
 def active_power(seed=20):
     program = Program()
-    program.power_up()
+    program.power_up(wait=4)
     draw = random.Random(seed)
     for _ in range(2):
         for row in range(16):
             program.add(addr=row, din=draw.getrandbits(16), we=1, re=1)
-    program.add(1)
     return program
 
 
 def sleep_power():
+    """Writes, a sleep whose entry pass refreshes all 16 rows, gated cycles, a wake and the reads.
+
+    Row 0 is written in every cycle from the power-up wake on, so no cycle of the wake's pass is
+    idle and the whole pass is left to the sleep entry. The writes issued before ready rises are
+    dropped by the sequencer, and the later ones write the same word.
+    """
     program = Program()
-    program.power_up()
-    for row in range(16):
-        program.add(sleep_n=int(row < 15), addr=row, din=(0x1234 * (row + 1)) & WORD, we=1, re=1)
-    program.sleep(44)
+    program.add(2, sleep_n=0)
+    program.add(6, addr=0, din=sleep_word(0), we=1)
+    for row in range(1, 16):
+        program.add(sleep_n=int(row < 15), addr=row, din=sleep_word(row), we=1, re=1)
+    # 16 pass rows, isolation, the header off, two cycles for the rail discharge, 20 gated cycles
+    program.sleep(16 + 2 + 2 + 20)
     program.wake()
     for row in range(16):
         program.add(addr=row, re=1)
-    program.add(1)
     return program
+
+
+def sleep_word(row):
+    return (0x1234 * (row + 1)) & WORD
 
 
 PROGRAMS = {"access": access, "wake": wake, "pattern": pattern, "active_power": active_power, "sleep_power": sleep_power}

@@ -63,3 +63,40 @@ def test_replay_sees_the_power_up_wake(folder):
     writes = [edge["row"] for edge in edges if edge["wsel"]]
     assert writes == [7, 15]
 
+
+def gated_wakes(program, edges, settle=3):
+    """Cycles whose rising edge samples a wake after the header has been off for settle cycles."""
+    found = []
+    for index in range(settle + 1, len(program.cycles)):
+        if program.cycles[index].sleep_n and not program.cycles[index - 1].sleep_n:
+            if not any(edge["hdr_en"] for edge in edges[index - settle - 1:index]):
+                found.append(index)
+    return found
+
+
+# SLEEP POWER
+@pytest.mark.parametrize("pgood_ns", PGOOD_DELAYS_NS)
+def test_sleep_power_entry_pass_holds_every_row(folder, pgood_ns):
+    program = stimulus.sleep_power()
+    edges = replay(program, folder, 300, pgood_ns)
+    entry = max(index for index, cycle in enumerate(program.cycles) if cycle.we)
+    off = next(edge["edge"] for edge in edges[entry + 1:] if not edge["hdr_en"])
+    assert sorted(refreshes(edges, entry + 1, off)) == list(range(16))
+    assert gated_wakes(program, edges)
+
+
+# WAKE
+@pytest.mark.parametrize("pgood_ns", PGOOD_DELAYS_NS)
+def test_wake_starts_gated(folder, pgood_ns):
+    program = stimulus.wake()
+    edges = replay(program, folder, 300, pgood_ns)
+    assert gated_wakes(program, edges, settle=5)
+
+
+# DECKS AGAINST THEIR PROGRAMS
+@pytest.mark.parametrize("name", ["wake", "active_power", "sleep_power"])
+def test_deck_runs_to_the_end_of_its_program(name):
+    deck = (ROOT / "bench" / f"{name}.sp").read_text()
+    stop = re.search(r"(?m)^tran \S+ (\S+)n ", deck)
+    assert stop, f"no tran line in {name}.sp"
+    assert float(stop.group(1)) * 1e-9 == pytest.approx(getattr(stimulus, name)().stop(), abs=1e-12)

@@ -8,6 +8,7 @@ from tapram.benches.active_power import average_power, drawn_currents
 
 REFRESH_PERIOD = 15e-6
 GATED_CYCLES = 20
+ROWS = 16
 
 
 def energy(time, drawn, vdd, start, stop):
@@ -17,6 +18,23 @@ def energy(time, drawn, vdd, start, stop):
     return vdd * np.trapezoid(drawn[window], time[window])
 
 
+def pass_pulses(time, lines, vdd, start, stop):
+    """Write word-line pulses in a window, as a list of rows, one entry a pulse."""
+    rows = []
+    for row, line in enumerate(lines):
+        rows += [row] * measure.crossings(time, line, vdd / 2, "rise", start, stop).size
+    return sorted(rows)
+
+
+def check_whole_pass(rows):
+    """A pass writes every row back exactly once."""
+    if rows != list(range(ROWS)):
+        missing = sorted(set(range(ROWS)) - set(rows))
+        repeated = sorted({row for row in rows if rows.count(row) > 1})
+        raise measure.MeasureError(f"the pass window holds {len(rows)} write pulses, not one a row "
+                                   f"(missing rows {missing}, repeated rows {repeated})")
+
+
 def main():
     vdd, waves, program = common.supply(), common.waves(), stimulus.sleep_power()
     common.check_reads(common.reads(program, waves, vdd))
@@ -24,17 +42,23 @@ def main():
     supply, logic = drawn_currents(waves)
     header, iso = raw.wave(waves, "xmacro.hdr_en"), raw.wave(waves, "xmacro.iso")
     sleep_n, rail = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.xcore.vvdd")
+    lines = [raw.wave(waves, f"xmacro.xcore.wwl{row}") for row in range(ROWS)]
 
-    # ENTRY PASS: from the edge after the last swap to the header turning off
+    # ENTRY PASS: from the edge after the last write to the header turning off
     entry = max(index for index, cycle in enumerate(program.cycles) if cycle.we)
     start = program.edge(entry + 1)
     off = measure.first_crossing(time, header, vdd / 2, "fall", start)
+    rows = pass_pulses(time, lines, vdd, start, off)
+    print(f"pass_pulses = {len(rows)}")
+    check_whole_pass(rows)
     pass_energy = energy(time, supply, vdd, start, off)
 
     # GATED CYCLES: after the rail has discharged, before the wake
     wake = measure.last_crossing(time, sleep_n, vdd / 2, "rise")
     gated_stop = program.edge(int(wake / stimulus.PERIOD) - 1)
     gated_start = gated_stop - GATED_CYCLES * stimulus.PERIOD
+    if gated_start < off:
+        common.fail("the gated cycles start before the header has turned off")
     if measure.level_at(time, rail, gated_start) > 0.05 or measure.level_at(time, iso, gated_start) < vdd / 2:
         common.fail("the periphery is not yet gated where the gated cycles start")
     gated = average_power(time, supply, vdd, gated_start, gated_stop)
