@@ -4,8 +4,8 @@ CELLS    := $(KIT)/spice/sky130_fd_sc_hd.spice
 PYTHON   ?= python3
 BUILD    := build
 
-# The pattern bench runs a shortened refresh period so that a timed pass falls inside each 2 us sleep.
-SHORT_REFRESH := 48
+# The pattern bench runs a shortened refresh period so that a timed pass falls inside its first 2 us sleep.
+SHORT_REFRESH := 64
 
 .PHONY: all rtl synth stimuli tables sizing test clean
 

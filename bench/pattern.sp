@@ -1,8 +1,8 @@
 tapram pattern test: checkerboard, inverse and walking one, each through a 2 us sleep
 .param vdd=1.8 vref_drop=0.2
 .model tapram_stimulus d_source(input_file="$ROOT/build/stimuli/pattern.vec")
-* The sequencer runs a 48-cycle refresh period here, so that each 2 us sleep holds a timed pass
-* and the wake lands in the middle of it.
+* The sequencer runs a 64-cycle refresh period here. The first 2 us sleep then holds a timed pass
+* with the wake in its middle, and the other two end with the periphery gated.
 .model tapram_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_short_period.vvp"]
 .include $ROOT/bench/include/host.spice
 .include $ROOT/bench/include/macro_rtl.spice
@@ -17,8 +17,8 @@ xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 di
 
 .control
 set num_threads=1
-save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xcore.wbl0) v(xmacro.xcore.wbl1) v(xmacro.xcore.wbl2) v(xmacro.xcore.wbl3) v(xmacro.xcore.wbl4) v(xmacro.xcore.wbl5) v(xmacro.xcore.wbl6) v(xmacro.xcore.wbl7) v(xmacro.xcore.wbl8) v(xmacro.xcore.wbl9) v(xmacro.xcore.wbl10) v(xmacro.xcore.wbl11) v(xmacro.xcore.wbl12) v(xmacro.xcore.wbl13) v(xmacro.xcore.wbl14) v(xmacro.xcore.wbl15) v(xmacro.xcore.wwl0) v(xmacro.xcore.wwl1) v(xmacro.xcore.wwl2) v(xmacro.xcore.wwl3) v(xmacro.xcore.wwl4) v(xmacro.xcore.wwl5) v(xmacro.xcore.wwl6) v(xmacro.xcore.wwl7) v(xmacro.xcore.wwl8) v(xmacro.xcore.wwl9) v(xmacro.xcore.wwl10) v(xmacro.xcore.wwl11) v(xmacro.xcore.wwl12) v(xmacro.xcore.wwl13) v(xmacro.xcore.wwl14) v(xmacro.xcore.wwl15) v(xmacro.hdr_en) v(xmacro.iso)
-tran 50p 10350n 0 1n
+save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xcore.wbl0) v(xmacro.xcore.wbl1) v(xmacro.xcore.wbl2) v(xmacro.xcore.wbl3) v(xmacro.xcore.wbl4) v(xmacro.xcore.wbl5) v(xmacro.xcore.wbl6) v(xmacro.xcore.wbl7) v(xmacro.xcore.wbl8) v(xmacro.xcore.wbl9) v(xmacro.xcore.wbl10) v(xmacro.xcore.wbl11) v(xmacro.xcore.wbl12) v(xmacro.xcore.wbl13) v(xmacro.xcore.wbl14) v(xmacro.xcore.wbl15) v(xmacro.xcore.wwl0) v(xmacro.xcore.wwl1) v(xmacro.xcore.wwl2) v(xmacro.xcore.wwl3) v(xmacro.xcore.wwl4) v(xmacro.xcore.wwl5) v(xmacro.xcore.wwl6) v(xmacro.xcore.wwl7) v(xmacro.xcore.wwl8) v(xmacro.xcore.wwl9) v(xmacro.xcore.wwl10) v(xmacro.xcore.wwl11) v(xmacro.xcore.wwl12) v(xmacro.xcore.wwl13) v(xmacro.xcore.wwl14) v(xmacro.xcore.wwl15) v(xmacro.hdr_en) v(xmacro.iso) v(xmacro.xcore.vvdd)
+tran 50p 10950n 0 5n
 write tapram.raw
 rusage elapsed time traniter tranpoints totiter
 .endc

@@ -10,6 +10,7 @@ PERIOD = 50e-9
 LAUNCH = 2e-9        # host flops change their outputs this long after the rising edge
 WORD = 0xFFFF
 CHECKERBOARD = 0xAAAA
+SLEEP_CYCLES = 40    # 2 us
 PINS = ["sleep_n", "addr0", "addr1", "addr2", "addr3"] + [f"din{bit}" for bit in range(16)] + ["we", "re"]
 
 
@@ -115,8 +116,14 @@ def walking_one(row):
 
 
 def pattern():
+    """Each fill is written to all 16 rows and read back after a 2 us sleep and wake.
+
+    With the short refresh period (64 cycles) the timer, restarted by each wake, expires in the
+    first sleep alone, so the first wake lands in a timed pass and the other two find the
+    periphery gated. The power-up pass runs in the idle cycles that put the first sleep there.
+    """
     program = Program()
-    program.power_up()
+    program.power_up(wait=20)
     patterns = [lambda row: CHECKERBOARD if row % 2 == 0 else CHECKERBOARD ^ WORD,
                 lambda row: (CHECKERBOARD if row % 2 == 0 else CHECKERBOARD ^ WORD) ^ WORD,
                 walking_one]
@@ -124,11 +131,10 @@ def pattern():
         for row in range(16):
             # sleep_n falls with the sixteenth swap, which must still complete
             program.add(sleep_n=int(row < 15), addr=row, din=fill(row), we=1, re=1)
-        program.sleep(39)
+        program.sleep(SLEEP_CYCLES - 1)
         program.wake()
     for row in range(16):
         program.add(addr=row, re=1)
-    program.add(2)
     return program
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from tapram import measure
-from tapram.benches import sleep_power
+from tapram import measure, raw, stimulus
+from tapram.benches import pattern, sleep_power
 
 VDD = 1.8
 
@@ -54,3 +54,41 @@ def test_energy_of_a_known_current():
     assert sleep_power.energy(time, current, VDD, 25e-9, 50e-9) == pytest.approx(9e-12, rel=0.01)
     with pytest.raises(measure.MeasureError):
         sleep_power.energy(time, current, VDD, 60e-9, 70e-9)
+
+
+# GATED PERIPHERY
+def periphery(header=0.0, rail=0.02, wbl_drop=0.0):
+    time = np.array([0.0, 1e-6])
+    waves = {"time": time, "v(xmacro.hdr_en)": np.full(2, header), "v(xmacro.xcore.vvdd)": np.full(2, rail)}
+    for bit in range(16):
+        waves[f"v(xmacro.xcore.wbl{bit})"] = np.full(2, VDD - (wbl_drop if bit == 9 else 0.0))
+    return time, waves
+
+
+@pytest.mark.parametrize("state, gated", [({}, True), ({"rail": 0.06}, False), ({"header": VDD}, False),
+                                          ({"wbl_drop": 0.08}, False)])
+def test_gated_periphery(state, gated):
+    time, waves = periphery(**state)
+    assert pattern.gated_at(time, waves, VDD, 0.5e-6) is gated
+
+
+def test_gated_periphery_needs_its_nodes():
+    time, waves = periphery()
+    del waves["v(xmacro.xcore.vvdd)"]
+    with pytest.raises(raw.RawError):
+        pattern.gated_at(time, waves, VDD, 0.5e-6)
+
+
+# ROWS READ BACK AFTER A WAKE
+def test_rows_read_back_between_wakes():
+    program = stimulus.Program()
+    for row in range(16):
+        program.add(addr=row, din=row, we=1)
+    for row in range(16):
+        program.add(addr=row, re=1)
+    found = [(index, program.edge(index), True, 0, expected) for index, expected in stimulus.reference(program).items()]
+    assert pattern.rows_read_back(program, found, 0.0, 1.0) == set(range(16))
+    # a wake after the read of row 4 leaves rows 5 to 15
+    assert pattern.rows_read_back(program, found, program.edge(20) + 1e-9, 1.0) == set(range(5, 16))
+    # reads of rows never written are not checks
+    assert pattern.rows_read_back(program, [(index, edge, True, 0, None) for index, edge, *_ in found], 0.0, 1.0) == set()

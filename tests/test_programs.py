@@ -10,6 +10,7 @@ from tapram import stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+SHORT_REFRESH = 64
 LINE = re.compile(r"^edge (\d+) ready (\S) hdr_en (\S) iso (\S) act (\S) row (\S+) wsel (\S) uread (\S) pgood (\S) state (\S+)$")
 
 # pgood behind hdr_en: a fast corner, and slower than the worst wake bench seen so far
@@ -85,6 +86,52 @@ def test_sleep_power_entry_pass_holds_every_row(folder, pgood_ns):
     assert gated_wakes(program, edges)
 
 
+# PATTERN
+@pytest.mark.parametrize("pgood_ns", PGOOD_DELAYS_NS)
+def test_pattern_has_a_wake_inside_a_timed_pass(folder, pgood_ns):
+    program = stimulus.pattern()
+    edges = replay(program, folder, SHORT_REFRESH, pgood_ns)
+    wakes = [index for index in range(1, len(program.cycles))
+             if program.cycles[index].sleep_n and not program.cycles[index - 1].sleep_n]
+    inside = []
+    for index in wakes[1:]:
+        asleep = index - stimulus.SLEEP_CYCLES
+        header = [edge["hdr_en"] for edge in edges[asleep:index]]
+        timed = any(not before and after for before, after in zip(header, header[1:]))
+        if timed and refreshes(edges, index - 3, index):
+            inside.append(index)
+    assert inside
+
+
+@pytest.mark.parametrize("pgood_ns", PGOOD_DELAYS_NS)
+def test_pattern_reads_every_row_after_a_gated_wake(folder, pgood_ns):
+    program = stimulus.pattern()
+    edges = replay(program, folder, SHORT_REFRESH, pgood_ns)
+    wakes = [index for index in range(1, len(program.cycles))
+             if program.cycles[index].sleep_n and not program.cycles[index - 1].sleep_n]
+    gated = gated_wakes(program, edges)
+    assert len(gated) >= 1
+    for wake in gated:
+        later = [index for index in wakes if index > wake] + [len(program.cycles)]
+        rows = {program.cycles[index].addr for index in range(wake, later[0]) if program.cycles[index].re}
+        assert rows == set(range(16))
+
+
+@pytest.mark.parametrize("pgood_ns", PGOOD_DELAYS_NS)
+def test_pattern_reads_only_while_ready(folder, pgood_ns):
+    program = stimulus.pattern()
+    edges = replay(program, folder, SHORT_REFRESH, pgood_ns)
+    for index, cycle in enumerate(program.cycles):
+        if cycle.re or cycle.we:
+            assert edges[index]["ready"], f"cycle {index}"
+
+
+def test_pattern_sleeps_last_2_us():
+    program = stimulus.pattern()
+    levels = "".join(str(cycle.sleep_n) for cycle in program.cycles[2:])
+    assert [len(run) for run in levels.split("1") if run] == [stimulus.SLEEP_CYCLES] * 3
+
+
 # WAKE
 @pytest.mark.parametrize("pgood_ns", PGOOD_DELAYS_NS)
 def test_wake_starts_gated(folder, pgood_ns):
@@ -94,9 +141,13 @@ def test_wake_starts_gated(folder, pgood_ns):
 
 
 # DECKS AGAINST THEIR PROGRAMS
-@pytest.mark.parametrize("name", ["wake", "active_power", "sleep_power"])
+@pytest.mark.parametrize("name", ["wake", "pattern", "active_power", "sleep_power"])
 def test_deck_runs_to_the_end_of_its_program(name):
     deck = (ROOT / "bench" / f"{name}.sp").read_text()
     stop = re.search(r"(?m)^tran \S+ (\S+)n ", deck)
     assert stop, f"no tran line in {name}.sp"
     assert float(stop.group(1)) * 1e-9 == pytest.approx(getattr(stimulus, name)().stop(), abs=1e-12)
+
+
+def test_short_refresh_matches_the_makefile():
+    assert re.search(rf"(?m)^SHORT_REFRESH := {SHORT_REFRESH}$", (ROOT / "Makefile").read_text())

@@ -1,7 +1,24 @@
-"""Bit errors of the pattern bench, and the write-bitline check against the far-end write word line."""
+"""Bit errors of the pattern bench, the write-bitline check against the far-end write word line, and its wakes."""
 
 from tapram import measure, raw, stimulus
 from tapram.benches import common
+
+GATED_RAIL = 0.05   # V: vvdd below this, and every WBL within it of vdd, is a gated periphery
+
+
+def gated_at(time, waves, vdd, when):
+    """True when the header is off, vvdd is collapsed and every WBL is parked at vdd."""
+    header = measure.level_at(time, raw.wave(waves, "xmacro.hdr_en"), when)
+    rail = measure.level_at(time, raw.wave(waves, "xmacro.xcore.vvdd"), when)
+    lines = [raw.wave(waves, f"xmacro.xcore.wbl{bit}") for bit in range(16)]
+    lowest = min(measure.level_at(time, line, when) for line in lines)
+    return header < 0.1 * vdd and rail < GATED_RAIL and vdd - lowest < GATED_RAIL
+
+
+def rows_read_back(program, found, wake, stop):
+    """Rows whose read was checked between a wake and the next one."""
+    return {program.cycles[index].addr for index, edge, _, _, expected in found
+            if wake < edge < stop and expected is not None}
 
 
 def main():
@@ -28,13 +45,26 @@ def main():
 
     # SLEEPS THAT HOLD A TIMED PASS, AND WAKES INSIDE ONE
     sleep_n, header, iso = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.hdr_en"), raw.wave(waves, "xmacro.iso")
+    wakes = measure.crossings(time, sleep_n, vdd / 2, "rise", first)
     timed = [when for when in measure.crossings(time, header, vdd / 2, "rise") if measure.level_at(time, sleep_n, when) < vdd / 2]
-    inside = [when for when in measure.crossings(time, sleep_n, vdd / 2, "rise", first)
+    inside = [when for when in wakes
               if measure.level_at(time, header, when) > vdd / 2 and measure.level_at(time, iso, when) < vdd / 2]
     print(f"timed_passes = {len(timed)}")
     print(f"wakes_in_pass = {len(inside)}")
     if not timed or not inside:
         common.fail("no sleep held a timed pass with the wake inside it, so the bench missed the case it is built for")
+
+    # WAKES FROM A GATED PERIPHERY, EACH READ BACK WHOLE
+    gated = []
+    for wake, stop in zip(wakes, [*wakes[1:], time[-1]]):
+        if gated_at(time, waves, vdd, wake):
+            rows = rows_read_back(program, found, wake, stop)
+            if len(rows) != 16:
+                common.fail(f"after the gated wake at {wake * 1e9:.1f} ns only rows {sorted(rows)} are read back")
+            gated.append(wake)
+    print(f"gated_wakes = {len(gated)}")
+    if not gated:
+        common.fail("no wake started from a gated periphery, so no read back followed a fully gated wake")
     print(f"bits_checked = {16 * len(checked)}")
     print(f"bit_errors = {errors}")
 
