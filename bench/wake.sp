@@ -16,7 +16,7 @@ xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 di
 .control
 set num_threads=1
 save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xmacro.xcore.vvdd) v(xmacro.xcore.wbl_rep) v(xmacro.xcore.wbl0) v(xmacro.xcore.wbl1) v(xmacro.xcore.wbl2) v(xmacro.xcore.wbl3) v(xmacro.xcore.wbl4) v(xmacro.xcore.wbl5) v(xmacro.xcore.wbl6) v(xmacro.xcore.wbl7) v(xmacro.xcore.wbl8) v(xmacro.xcore.wbl9) v(xmacro.xcore.wbl10) v(xmacro.xcore.wbl11) v(xmacro.xcore.wbl12) v(xmacro.xcore.wbl13) v(xmacro.xcore.wbl14) v(xmacro.xcore.wbl15) v(xmacro.hdr_en) v(xmacro.iso)
-tran 50p 2200n 0 1n
+tran 50p 2200n 0 5n
 write tapram.raw
 rusage elapsed time traniter tranpoints totiter
 .endc
