@@ -7,7 +7,7 @@ BUILD    := build
 # The pattern bench runs a shortened refresh period so that a timed pass falls inside its first 2 us sleep.
 SHORT_REFRESH := 64
 
-.PHONY: all rtl synth stimuli tables sizing test clean
+.PHONY: all rtl synth stimuli tables sizing test sleep-corners clean
 
 all: rtl synth stimuli
 
@@ -51,6 +51,14 @@ sizing:
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
+
+# SLEEP POWER AT EVERY CORNER
+# Outside CI: the row is judged at tt, and the datasheet gives the other corners from this run.
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+JOBS    ?= 3
+
+sleep-corners: all
+	signoff sim signoff/tapram.toml sleep_power --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/sleep_corners
 
 clean:
 	rm -rf $(BUILD)
