@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tapram import measure, raw, stimulus
-from tapram.benches import pattern, sleep_power
+from tapram.benches import common, pattern, sleep_power
 
 VDD = 1.8
 
@@ -92,3 +92,37 @@ def test_rows_read_back_between_wakes():
     assert pattern.rows_read_back(program, found, program.edge(20) + 1e-9, 1.0) == set(range(5, 16))
     # reads of rows never written are not checks
     assert pattern.rows_read_back(program, [(index, edge, True, 0, None) for index, edge, *_ in found], 0.0, 1.0) == set()
+
+
+# RUN AGAINST ITS PROGRAM
+def sleep_n_wave(program):
+    time = [0.0]
+    level = [0.0]
+    for index, cycle in enumerate(program.cycles):
+        start = program.edge(index - 1) + stimulus.LAUNCH if index else 0.0
+        time += [start + 1e-12, program.edge(index) + stimulus.LAUNCH]
+        level += [VDD * cycle.sleep_n] * 2
+    time.append(program.stop())
+    level.append(level[-1])
+    return {"time": np.array(time), "v(sleep_n)": np.array(level)}
+
+
+def test_a_run_matches_its_own_program():
+    program = stimulus.wake()
+    common.check_program(program, sleep_n_wave(program), VDD)
+
+
+def test_a_run_of_another_program_fails():
+    program = stimulus.wake()
+    other = stimulus.wake()
+    other.cycles[12].sleep_n = 1
+    with pytest.raises(SystemExit):
+        common.check_program(program, sleep_n_wave(other), VDD)
+
+
+def test_a_run_cut_short_fails():
+    program = stimulus.wake()
+    waves = sleep_n_wave(program)
+    keep = waves["time"] < program.stop() - 100e-9
+    with pytest.raises(SystemExit):
+        common.check_program(program, {name: wave[keep] for name, wave in waves.items()}, VDD)

@@ -25,6 +25,7 @@ def drawn_currents(waves):
 
 def main():
     vdd, waves, program = common.supply(), common.waves(), stimulus.active_power()
+    common.check_program(program, waves, vdd)
     common.check_reads(common.reads(program, waves, vdd))
     time = waves["time"]
     swaps = [index for index, cycle in enumerate(program.cycles) if cycle.we and cycle.re]

@@ -50,6 +50,22 @@ def supply():
 SAMPLE = 40e-9   # dout is read this long after the edge that samples the access
 
 
+def check_program(program, waves, vdd):
+    """Fails unless sleep_n in the run follows the program at every edge.
+
+    The post builds its program from the code at the time it runs, so a program changed while the
+    deck was running would otherwise be judged against reads that the deck never made.
+    """
+    time = waves["time"]
+    sleep_n = raw.wave(waves, "sleep_n")
+    if time[-1] < program.stop() - 1e-9:
+        fail(f"the run ends at {time[-1] * 1e9:.1f} ns, before the end of its program at {program.stop() * 1e9:.1f} ns")
+    for index, cycle in enumerate(program.cycles):
+        level = measure.level_at(time, sleep_n, program.edge(index) - 1e-9) > vdd / 2
+        if level != bool(cycle.sleep_n):
+            fail(f"sleep_n at the edge of cycle {index} is not the program's: the run and the program differ")
+
+
 def reads(program, waves, vdd):
     """Every read of the program: (cycle, edge time, ready at the edge, word read, word expected)."""
     from tapram.stimulus import reference

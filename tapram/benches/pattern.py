@@ -23,6 +23,7 @@ def rows_read_back(program, found, wake, stop):
 
 def main():
     vdd, waves, program = common.supply(), common.waves(), stimulus.pattern()
+    common.check_program(program, waves, vdd)
     time = waves["time"]
     found = common.reads(program, waves, vdd)
     for index, edge, was_ready, _, _ in found:

@@ -37,6 +37,7 @@ def check_whole_pass(rows):
 
 def main():
     vdd, waves, program = common.supply(), common.waves(), stimulus.sleep_power()
+    common.check_program(program, waves, vdd)
     common.check_reads(common.reads(program, waves, vdd))
     time = waves["time"]
     supply, logic = drawn_currents(waves)
@@ -66,6 +67,8 @@ def main():
 
     # HEADER TURN-ON: from hdr_en rising at the wake to the rail settled
     turn_on = measure.first_crossing(time, header, vdd / 2, "rise", wake - 1e-9)
+    if measure.level_at(time, rail, turn_on) > 0.05:
+        common.fail("the rail is not discharged when the header turns on at the wake")
     settled = measure.first_crossing(time, rail, 0.97 * vdd, "rise", turn_on)
     turn_on_energy = energy(time, supply, vdd, turn_on, settled + stimulus.PERIOD) - gated * (settled + stimulus.PERIOD - turn_on)
 

@@ -6,6 +6,7 @@ from tapram.benches import common
 
 def main():
     vdd, waves, program = common.supply(), common.waves(), stimulus.wake()
+    common.check_program(program, waves, vdd)
     time = waves["time"]
     sleep_n = raw.wave(waves, "sleep_n")
     rise = measure.last_crossing(time, sleep_n, vdd / 2, "rise")
