@@ -21,7 +21,7 @@ xshadow clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 d
 .control
 set num_threads=1
 save v(clk) v(ready) v(sleep_n) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vsupply) i(vsequencer)
-tran 50p 1950n 0 1n
+tran 50p 1950n 0 2n
 write tapram.raw
 rusage elapsed time traniter tranpoints totiter
 .endc
