@@ -15,6 +15,15 @@ def gated_at(time, waves, vdd, when):
     return header < 0.1 * vdd and rail < GATED_RAIL and vdd - lowest < GATED_RAIL
 
 
+def timed_passes(time, header, sleep_n, vdd, start):
+    """Times at which the header turns on while sleep_n is low, from start on.
+
+    The start leaves out the power-up, where hdr_en comes out of the operating point unknown.
+    """
+    return [when for when in measure.crossings(time, header, vdd / 2, "rise", start)
+            if measure.level_at(time, sleep_n, when) < vdd / 2]
+
+
 def rows_read_back(program, found, wake, stop):
     """Rows whose read was checked between a wake and the next one."""
     return {program.cycles[index].addr for index, edge, _, _, expected in found
@@ -47,7 +56,7 @@ def main():
     # SLEEPS THAT HOLD A TIMED PASS, AND WAKES INSIDE ONE
     sleep_n, header, iso = raw.wave(waves, "sleep_n"), raw.wave(waves, "xmacro.hdr_en"), raw.wave(waves, "xmacro.iso")
     wakes = measure.crossings(time, sleep_n, vdd / 2, "rise", first)
-    timed = [when for when in measure.crossings(time, header, vdd / 2, "rise") if measure.level_at(time, sleep_n, when) < vdd / 2]
+    timed = timed_passes(time, header, sleep_n, vdd, first)
     inside = [when for when in wakes
               if measure.level_at(time, header, when) > vdd / 2 and measure.level_at(time, iso, when) < vdd / 2]
     print(f"timed_passes = {len(timed)}")
