@@ -132,9 +132,9 @@ def test_a_run_cut_short_fails():
 def test_timed_passes_leave_out_the_power_up():
     time = np.linspace(0, 4e-6, 4001)
     sleep_n = np.where((time > 0.1e-6) & (time < 1e-6) | (time > 3e-6), VDD, 0.0)
-    # hdr_en starts high out of the operating point, then a wake and one pass in the sleep
-    header = np.where((time < 1e-9) | (time > 0.15e-6) & (time < 1.2e-6) | (time > 2.4e-6) & (time < 2.8e-6), VDD, 0.0)
-    header[0] = 0.0
+    # hdr_en rises out of the operating point and falls, then a wake and one pass in the sleep
+    header = np.where((time > 0.15e-6) & (time < 1.2e-6) | (time > 2.4e-6) & (time < 2.8e-6), VDD, 0.0)
+    header[1] = VDD
     found = pattern.timed_passes(time, header, sleep_n, VDD, 0.2e-6)
     assert found == pytest.approx([2.4e-6], abs=2e-9)
     assert len(pattern.timed_passes(time, header, sleep_n, VDD, 0.0)) == 2
