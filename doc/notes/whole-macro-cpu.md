@@ -15,3 +15,37 @@ We measured the same deck with several settings (tt, 900 ns, one core each):
 | KLU, reltol 1e-2 | 2357 | 10477 | 162 s | 1.2567 |
 
 trtol 20 left the time points unchanged, so the steps are set by breakpoints and convergence, not by truncation error. Every deck now runs KLU (the configuration's spice options). The long functional decks (wake, pattern and both power decks) also set reltol 3e-3 and device bypass, which moves read access by about 1 %. The access deck keeps the default tolerances. The pattern deck is still above the plan's 25 minutes of CPU a run (see the CPU table in the README).
+
+## Second cut
+
+The first sign-off run took about 330 CPU-minutes, against 200. We cut simulated time and time points that no figure depends on, and kept every corner, sample, check and step of the specification's pattern.
+
+- pattern: the 64-cycle refresh period leaves one timed pass instead of three, and the two sleeps without one end gated. 5 ns tmax lets the gated cycles go from about 72 time points to about 35. The two idle cycles after the last read are gone.
+- retention: reads every 5 us to 55 us instead of every 1 us to 60 us. Each read now also turns the header on and off, so the clock pulses only at the read.
+- wake: 5 ns tmax.
+- active_power: 2 ns tmax, four idle cycles after the power-up wake instead of six, no idle cycle after the last swap.
+- sleep_power: the program is 84 cycles, against 90, but its pass now holds 16 rows instead of 12, and it keeps 1 ns tmax.
+
+In the two power decks the synthesized sequencer runs at transistor level beside the macro, and there a 5 ns tmax raised the Newton iterations a time point from 4.8 to 7.2 (active_power at tt, 70,073 iterations against 46,431 at 1 ns). 2 ns saved 3 % of the iterations with the same figure. The decks with the sequencer in Icarus alone gained from 5 ns (wake at tt: 33,017 iterations against 35,713).
+
+All runs are single-thread at tt unless named, on the shared 8-core machine, with signoff sim. The analysis time is ngspice's own, and it varied by up to 15 % with the load from other runs (the wake deck at 5 ns took longer with 8 % fewer iterations), so the iterations and time points are the better comparison. The retention rows are ff_hot at 1.62 V on the nominal sample.
+
+| Bench | Commit | Simulated | Analysis time | Iterations | Time points |
+|---|---|---|---|---|---|
+| pattern, before | 49951c1 | 10.35 us, 206 cycles | 1,668 s | 186,507 | 43,208 |
+| pattern, after | 53c28bd | 10.95 us, 218 cycles | 1,367 s | 152,981 | 34,252 |
+| pattern at ss_cold, before | 49951c1 | 10.35 us | 1,553 s | 188,940 | 41,728 |
+| pattern at ss_cold, after | 9a7be1c | 10.95 us | 1,282 s | 156,471 | 33,726 |
+| pattern at ff_hot, after | 40c73f9 | 10.95 us | 1,135 s | 146,711 | 33,197 |
+| pattern at sf_cold, after | 40c73f9 | 10.95 us | 1,325 s | 157,248 | 34,118 |
+| pattern at fs_hot, after | 40c73f9 | 10.95 us | 1,302 s | 147,265 | 32,827 |
+| retention, before | 49951c1 | 60 us, 60 reads | 417 s | 48,154 | 10,495 |
+| retention, after | 5b32458 | 55 us, 11 reads | 131 s | 18,212 | 3,712 |
+| wake, before | 49951c1 | 2.2 us, 43 cycles | 292 s | 35,713 | 8,250 |
+| wake, after | bee177b | 2.2 us, 43 cycles | 311 s | 33,017 | 7,179 |
+| active_power, before | 49951c1 | 2.1 us, 41 cycles | 778 s | 50,628 | 10,437 |
+| active_power, after | 40c73f9 | 1.95 us, 38 cycles | 685 s | 44,895 | 9,110 |
+| sleep_power, before | 49951c1 | 4.55 us, 90 cycles | 1,268 s | 83,200 | 18,188 |
+| sleep_power, after | deb5e5c | 4.25 us, 84 cycles | 1,260 s | 85,968 | 17,933 |
+
+The pattern deck is still the longest run, at 1,135 to 1,367 s a corner here, about 19 CPU-minutes on the machine of the first CI run (which took 1,381 s at tt where this machine took 1,668 s). Its 218 cycles hold 137 with the header on, and an active cycle costs about 186 time points, 108 of them in the 4 ns of the read. Every wake makes a 16-row pass due that user accesses do not count toward, so the two entry passes of about 14 rows each stay even after a full round-robin of swaps. They could only go with a change to the sequencer.
