@@ -18,4 +18,14 @@ tests/test_programs.py replays the program through the sequencer RTL with the 64
 
 ## Results
 
-Schematic with estimated wire loads, `signoff sim signoff/tapram.toml pattern --corner tt`: 768 bits checked, 0 bit errors, one timed pass, one wake inside it, two gated wakes, and the highest write word line at a WBL rise 5.8 mV.
+Schematic with estimated wire loads, `signoff sim signoff/tapram.toml pattern --corner X`, with the program of commit 53c28bd. tt ran at that commit, ss_cold at 9a7be1c, ff_hot and sf_cold at bd0ebc7 and fs_hot at 40c73f9. The fs_hot run printed two timed passes, one of them the power-up (see the note on the timed-pass count), and its raw file gives one with the script of commit 6c71f3f.
+
+| Corner | Bits checked | Bit errors | Timed passes | Wakes in a pass | Gated wakes | Highest WWL at a WBL rise (mV) |
+|---|---|---|---|---|---|---|
+| tt | 768 | 0 | 1 | 1 | 2 | 5.8 |
+| ss_cold | 768 | 0 | 1 | 1 | 2 | 4.3 |
+| ff_hot | 768 | 0 | 1 | 1 | 2 | 7.6 |
+| sf_cold | 768 | 0 | 1 | 1 | 2 | 4.3 |
+| fs_hot | 768 | 0 | 1 | 1 | 2 | 5.6 |
+
+Every corner therefore reads all 16 rows back twice after a wake from a fully gated periphery, once for the inverse and once for the walking one.
