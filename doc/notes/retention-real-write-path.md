@@ -14,7 +14,7 @@ The stored values are read every 5 us up to 55 us. Each read repeats the sequenc
 
 act falls before clk does, so the cycle has no write phase and the read is not written back. The clock pulses only at the read, because the edges in between find act low and cost time points. A read counts only if vvdd was below 50 mV just before the header turned on, pgood was high before the edge that samples it, and the strobe fired. If any read misses one of these the deck prints no figure. t_retention_us is the time of the last read before the first wrong one.
 
-Reads every 5 us resolve the figure to 5 us, which is enough to judge the 20 us row and the 50 us stretch row. Reads every 1 us cost about three times the CPU once each read also turns the header on and off.
+Reads every 5 us resolve the figure to 5 us, which is enough to judge the 20 us row and the 50 us stretch row. Each read costs about 265 time points now that it turns the header on and off, so reads every 1 us would cost about four times as many time points in all.
 
 ## Results
 
@@ -30,3 +30,21 @@ Schematic with estimated wire loads, ff_hot at vdd 1.62 V, nominal devices (`sig
 | t_retention_us | 55 |
 
 The stored 0 rises by about 2.6 mV/us through the write device toward the parked WBL, so it is far from the sense threshold at 55 us.
+
+The row itself, `signoff sim signoff/tapram.toml retention` at commit 0ff4a12 (ff_hot, 1.62 V, 10 mismatch samples), gives 55 us in every sample, so both the 20 us row and the 50 us stretch row are met on the schematic.
+
+| Figure, 10 samples | Lowest | Highest |
+|---|---|---|
+| Stored 1 at 0.9 us (V) | 0.957 | 0.988 |
+| Stored 1 at 55 us (V) | 0.945 | 0.975 |
+| Stored 0 at 0.9 us (V) | -0.134 | -0.103 |
+| Stored 0 at 55 us (V) | 0.009 | 0.037 |
+| vvdd before each turn-on (mV) | 2.9 | 8.1 |
+| pgood before its sampling edge (V) | 1.604 | 1.647 |
+| t_retention_us | 55 | 55 |
+
+A sample took 124 to 150 s of analysis time, 3,548 to 3,675 time points and 17,230 to 18,198 iterations.
+
+## Not run
+
+The cells are still the schematic array with estimated wire loads. The extracted array replaces it once it is drawn, and the storage node names may change with it.
