@@ -31,7 +31,7 @@ Schematic with estimated wire loads, ff_hot at vdd 1.62 V, nominal devices (`sig
 
 The stored 0 rises by about 2.6 mV/us through the write device toward the parked WBL, so it is far from the sense threshold at 55 us.
 
-The row itself, `signoff sim signoff/tapram.toml retention` at commit 0ff4a12 (ff_hot, 1.62 V, 10 mismatch samples), gives 55 us in every sample, so both the 20 us row and the 50 us stretch row are met on the schematic.
+The row itself, `signoff sim signoff/tapram.toml retention` at commit 40c73f9 (ff_hot, 1.62 V, 10 mismatch samples), gives 55 us in every sample, so both the 20 us row and the 50 us stretch row are met on the schematic.
 
 | Figure, 10 samples | Lowest | Highest |
 |---|---|---|
