@@ -18,7 +18,7 @@ Reads every 5 us resolve the figure to 5 us, which is enough to judge the 20 us 
 
 ## Results
 
-Schematic with estimated wire loads, ff_hot at vdd 1.62 V, nominal devices (`signoff sim signoff/tapram.toml retention --corner ff_hot --at vdd=1.62 --samples 0`).
+Schematic with estimated wire loads, ff_hot at vdd 1.62 V, nominal devices (`signoff sim signoff/tapram.toml retention --corner ff_hot --at vdd=1.62 --samples 0`, the deck of commit 5b32458).
 
 | Figure | Value |
 |---|---|
