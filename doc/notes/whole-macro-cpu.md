@@ -28,7 +28,7 @@ The first sign-off run took about 330 CPU-minutes, against 200. We cut simulated
 
 In the two power decks the synthesized sequencer runs at transistor level beside the macro, and there a 5 ns tmax raised the Newton iterations a time point from 4.8 to 7.2 (active_power at tt, 70,073 iterations against 46,431 at 1 ns). 2 ns saved 3 % of the iterations with the same figure. The decks with the sequencer in Icarus alone gained from 5 ns (wake at tt: 33,017 iterations against 35,713).
 
-All runs are single-thread at tt unless named, on the shared 8-core machine, with signoff sim. The analysis time is ngspice's own, and it varied by up to 15 % with the load from other runs (the wake deck at 5 ns took longer with 8 % fewer iterations), so the iterations and time points are the better comparison. The retention rows are ff_hot at 1.62 V on the nominal sample.
+All runs are single-thread at tt unless named, on the shared 8-core machine, with signoff sim. The analysis time is ngspice's own, and it varied by up to 15 % with the load from other runs so the iterations and time points are the better comparison. The two wake rows are runs made side by side (at the first attempt, apart, the 5 ns deck took 311 s against 292 s). The retention rows are ff_hot at 1.62 V on the nominal sample.
 
 | Bench | Commit | Simulated | Analysis time | Iterations | Time points |
 |---|---|---|---|---|---|
@@ -41,8 +41,8 @@ All runs are single-thread at tt unless named, on the shared 8-core machine, wit
 | pattern at fs_hot, after | 40c73f9 | 10.95 us | 1,302 s | 147,265 | 32,827 |
 | retention, before | 49951c1 | 60 us, 60 reads | 417 s | 48,154 | 10,495 |
 | retention, after | 5b32458 | 55 us, 11 reads | 131 s | 18,212 | 3,712 |
-| wake, before | 49951c1 | 2.2 us, 43 cycles | 292 s | 35,713 | 8,250 |
-| wake, after | bee177b | 2.2 us, 43 cycles | 311 s | 33,017 | 7,179 |
+| wake, before | 49951c1 | 2.2 us, 43 cycles | 308 s | 35,713 | 8,250 |
+| wake, after | 4773c5e | 2.2 us, 43 cycles | 282 s | 33,017 | 7,179 |
 | active_power, before | 49951c1 | 2.1 us, 41 cycles | 778 s | 50,628 | 10,437 |
 | active_power, after | 40c73f9 | 1.95 us, 38 cycles | 685 s | 44,895 | 9,110 |
 | sleep_power, before | 49951c1 | 4.55 us, 90 cycles | 1,268 s | 83,200 | 18,188 |
