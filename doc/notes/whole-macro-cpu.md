@@ -28,7 +28,7 @@ The first sign-off run took about 330 CPU-minutes, against 200. We cut simulated
 
 In the two power decks the synthesized sequencer runs at transistor level beside the macro, and there a 5 ns tmax raised the Newton iterations a time point from 4.8 to 7.2 (active_power at tt, 70,073 iterations against 46,431 at 1 ns). 2 ns saved 3 % of the iterations with the same figure. The decks with the sequencer in Icarus alone gained from 5 ns (wake at tt: 33,017 iterations against 35,713).
 
-All runs are single-thread at tt unless named, on the shared 8-core machine, with signoff sim. The analysis time is ngspice's own, and it varied by up to 15 % with the load from other runs so the iterations and time points are the better comparison. The two wake rows are runs made side by side (at the first attempt, apart, the 5 ns deck took 311 s against 292 s). The retention rows are ff_hot at 1.62 V on the nominal sample.
+All runs are single-thread at tt unless named, on the shared 8-core machine, with signoff sim. The analysis time is ngspice's own, and it varied by up to 15 % with the load from other runs, so the iterations and time points are the better comparison. The two wake rows are runs made side by side (at the first attempt, apart, the 5 ns deck took 311 s against 292 s). The retention rows are ff_hot at 1.62 V on the nominal sample.
 
 | Bench | Commit | Simulated | Analysis time | Iterations | Time points |
 |---|---|---|---|---|---|
