@@ -18,6 +18,16 @@ def energy(time, drawn, vdd, start, stop):
     return vdd * np.trapezoid(drawn[window], time[window])
 
 
+def turn_on_energy(time, drawn, vdd, start, stop, gated):
+    """Energy of the header's turn-on, less the gated power that flows over the same window."""
+    return energy(time, drawn, vdd, start, stop) - gated * (stop - start)
+
+
+def sleep_power(pass_energy, turn_on, gated):
+    """One pass and one header turn-on every refresh period, plus the gated power."""
+    return (pass_energy + turn_on) / REFRESH_PERIOD + gated
+
+
 def pass_pulses(time, lines, vdd, start, stop):
     """Write word-line pulses in a window, as a list of rows, one entry a pulse."""
     rows = []
@@ -70,11 +80,11 @@ def main():
     if measure.level_at(time, rail, turn_on) > 0.05:
         common.fail("the rail is not discharged when the header turns on at the wake")
     settled = measure.first_crossing(time, rail, 0.97 * vdd, "rise", turn_on)
-    turn_on_energy = energy(time, supply, vdd, turn_on, settled + stimulus.PERIOD) - gated * (settled + stimulus.PERIOD - turn_on)
+    turn_on = turn_on_energy(time, supply, vdd, turn_on, settled + stimulus.PERIOD, gated)
 
-    total = (pass_energy + turn_on_energy) / REFRESH_PERIOD + gated
+    total = sleep_power(pass_energy, turn_on, gated)
     print(f"e_pass_pj = {pass_energy * 1e12:.3f}")
-    print(f"e_turn_on_pj = {turn_on_energy * 1e12:.3f}")
+    print(f"e_turn_on_pj = {turn_on * 1e12:.3f}")
     print(f"p_gated_uw = {gated * 1e6:.4f}")
     print(f"p_sequencer_gated_uw = {gated_logic * 1e6:.4f}")
     print(f"p_sleep_uw = {total * 1e6:.3f}")
