@@ -1,4 +1,4 @@
-tapram margin: column slice read through the decoder, word-line drivers and timing block
+tapram margin: column slice written and read through the decoder, word-line drivers and timing block
 .param vdd=1.8 vref_drop=0.2
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/column.spice
@@ -8,20 +8,25 @@ tapram margin: column slice read through the decoder, word-line drivers and timi
 .include $ROOT/spice/header.spice
 .include $ROOT/spice/aon.spice
 
+* The decision near the flip point follows the integration error, and at the default reltol the
+* strobe moved by up to 80 ps with the time grid, so the tolerance is tightened.
+.options reltol=3e-4
+
 * SUPPLIES
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 {vdd} 1n {vdd})
 vgnd vss 0 0
 
 * LOGIC INPUTS
+* These are the sources of the reads. The write transient alters them first.
 * Rising clock edges at 2 and 52 ns. The inputs change 0.4 ns after each edge, as from the
 * sequencer flops. The row bits all move together, so the rows are 0 and 15 (the slowest decode).
 vclk clk_s 0 pwl(0 0 2n 0 2.1n {vdd} 27n {vdd} 27.1n 0 52n 0 52.1n {vdd} 77n {vdd} 77.1n 0)
 vrow row_s 0 pwl(0 0 2.4n 0 2.5n {vdd} 52.4n {vdd} 52.5n 0)
 vtog tog_s 0 pwl(0 0 2.4n 0 2.5n {vdd} 52.4n {vdd} 52.5n 0)
 vact act_s 0 {vdd}
-vwsel wsel_s 0 0
+vwsel wsel_s 0 pwl(0 0 1n 0)
 vuread uread_s 0 {vdd}
-vdin din_s 0 0
+vdin din_s 0 pwl(0 0 1n 0)
 viso iso_s 0 0
 vhdr hdr_s 0 {vdd}
 vref vref_s 0 {vdd-vref_drop}
@@ -61,164 +66,299 @@ xdecap vref vss tapram_vref_decap
 * ALWAYS-ON EDGE
 xedge vdd vss iso x0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rep_x wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl_rep rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 q0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss ur_en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 tapram_aon
 
+* DROOP PROBE
+* A copy of the cell's write device with WBL and WWL at 0 V, the worst bias for a stored 1,
+* and its storage side held near a written 1. Its current sets the droop of a replica.
+XPW vss vss leak vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vleak leak 0 {vdd/2}
+
 * STORED DATA
-* Row 0 holds 1 and row 15 holds 0 in column 0, at the levels that a write through this row path
-* leaves at ss_cold and 1.62 V. The replica cells of both rows start where a 1.98 V write leaves
-* them at ss_cold, since a replica written at the highest supply strobes earliest.
-.ic v(xarray.xc0_0.sn)=0.862 v(xarray.xc15_0.sn)=-0.214
-.ic v(xarray.xrep0.sna)=1.154 v(xarray.xrep0.snb)=1.154
-.ic v(xarray.xrep15.sna)=1.158 v(xarray.xrep15.snb)=1.158
+* Start levels of the write transient: row 0 holds 1 in column 0 and row 15 holds 1, so the
+* writes move both cells. The control section puts the written levels here before the reads.
+.param sn_row0=1 sn_row15=1 rep_row0_a=0.5 rep_row0_b=0.5 rep_row15_a=0.5 rep_row15_b=0.5
+.ic v(xarray.xc0_0.sn)={sn_row0} v(xarray.xc15_0.sn)={sn_row15}
+.ic v(xarray.xrep0.sna)={rep_row0_a} v(xarray.xrep0.snb)={rep_row0_b}
+.ic v(xarray.xrep15.sna)={rep_row15_a} v(xarray.xrep15.snb)={rep_row15_b}
+
+* The SR latch holds either state at the operating point, so q starts low in every transient.
+* WBL0 then starts low, as after the write of the 0 in which the levels are taken.
+.ic v(q0)=0
 
 .control
 set num_threads=1
-save clk sa_en rbl0 q0 rwl0 rwl15
-let vcorner = @vsup[dc]
+save clk sa_en rbl0 q0 rwl0 rwl15 wwl0 vdd vleak#branch
+save xarray.xc0_0.sn xarray.xc15_0.sn xarray.xrep0.sna xarray.xrep0.snb xarray.xrep15.sna xarray.xrep15.snb
+let vcorner = @vhdr[dc]
 set vcorner = "$&vcorner"
 let half = vcorner/2
 set half = "$&half"
+let tenth = vcorner/10
+set tenth = "$&tenth"
 let vnom = @vref[dc]
 set vnom = "$&vnom"
 set good = 1
 
-* NOMINAL READ OF THE 1
-* row 15 (0) then row 0 (1)
-tran 20p 57.5n 0 0.5n
-meas tran peak_one max v(sa_en) from=52n to=57.5n
-meas tran old_one max v(rwl15) from=52.5n to=57.5n
-meas tran pre_one find v(rbl0) at=52n
-meas tran q_one find v(q0) at=57.5n
-set v_old_one = "$&old_one"
-set v_rbl_one = 0
-set v_drop = 0
-if peak_one > $half
-  meas tran t_one when v(sa_en)=$half rise=1 from=52n
-  meas tran rbl_one find v(rbl0) at=t_one
-  let drop = (pre_one - rbl_one)*1000
-  set v_rbl_one = "$&rbl_one"
-  set v_drop = "$&drop"
-else
-  echo "margin: no strobe in the read of the 1"
-  set good = 0
-end
-if q_one < $half
-  echo "margin: the 1 read wrong at nominal vref"
+* WRITE
+* Cycle 1 writes 0 into row 0 at 1.98 V, which leaves the replicas of row 0 at their highest
+* level. The supply then falls to the corner's own. Cycle 2 writes 1 into row 0 over that 0,
+* and cycle 3 writes 0 into row 15, whose replicas are then fresh at the corner's supply.
+* tog stays low, so no read word line opens and the cycles only write.
+alter @vsup[pwl] = [ 0 1.98 46.5n 1.98 49.5n $vcorner ]
+alter @vclk[pwl] = [ 0 0 2n 0 2.1n $vcorner 27n $vcorner 27.1n 0 52n 0 52.1n $vcorner 77n $vcorner 77.1n 0 102n 0 102.1n $vcorner 127n $vcorner 127.1n 0 ]
+alter @vtog[pwl] = [ 0 0 1n 0 ]
+alter @vrow[pwl] = [ 0 0 102.4n 0 102.5n $vcorner ]
+alter @vwsel[pwl] = [ 0 $vcorner 1n $vcorner ]
+alter @vdin[pwl] = [ 0 0 52.4n 0 52.5n $vcorner 102.4n $vcorner 102.5n 0 ]
+tran 20p 152n 0 2n
+let rep_high_a = -1
+let rep_high_b = -1
+let wwl_before_ramp = 9
+let sn_one = -1
+let sn_zero = 9
+let rep_fresh_a = -1
+let rep_fresh_b = -1
+let i_leak = 1
+meas tran rep_high_a find v(xarray.xrep0.sna) at=46n
+meas tran rep_high_b find v(xarray.xrep0.snb) at=46n
+meas tran wwl_before_ramp max v(wwl0) from=45n to=46n
+meas tran sn_one find v(xarray.xc0_0.sn) at=151.5n
+meas tran sn_zero find v(xarray.xc15_0.sn) at=151.5n
+meas tran rep_fresh_a find v(xarray.xrep15.sna) at=151.5n
+meas tran rep_fresh_b find v(xarray.xrep15.snb) at=151.5n
+meas tran i_leak find i(vleak) at=151.5n
+if wwl_before_ramp > 0.05 or rep_high_a < 0 or rep_high_b < 0 or sn_one < 0 or sn_zero > 1 or rep_fresh_a < 0 or rep_fresh_b < 0 or i_leak > 0.5
+  echo "margin: a write level could not be measured"
   set good = 0
 end
 
-* NOMINAL READ OF THE 0
-* row 0 (1) then row 15 (0)
-alter @vrow[pwl] = [ 0 $vcorner 2.4n $vcorner 2.5n 0 52.4n 0 52.5n $vcorner ]
-tran 20p 57.5n 0 0.5n
-meas tran peak_zero max v(sa_en) from=52n to=57.5n
-meas tran old_zero max v(rwl0) from=52.5n to=57.5n
-meas tran q_zero find v(q0) at=57.5n
-set v_old_zero = "$&old_zero"
-set v_rbl_zero = 0
-if peak_zero > $half
-  meas tran t_zero when v(sa_en)=$half rise=1 from=52n
-  meas tran rbl_zero find v(rbl0) at=t_zero
-  set v_rbl_zero = "$&rbl_zero"
-else
-  echo "margin: no strobe in the read of the 0"
-  set good = 0
-end
-if q_zero > $half
-  echo "margin: the 0 read wrong at nominal vref"
-  set good = 0
-end
-echo "old row word line while the new row decodes: $v_old_one V (row 15), $v_old_zero V (row 0)"
-echo "bitline at the strobe: $v_rbl_one V (1), $v_rbl_zero V (0)"
+* REPLICA RANGE
+* The read of the 0 takes the lowest replica of row 15: fresh, less the droop of 17 us (340
+* cycles, the oldest row that the refresh allows) at the probe's leakage into a 3 fF node.
+let droop = abs(i_leak)*17e-6/3e-15
+let rep_low_a = rep_fresh_a - droop
+let rep_low_b = rep_fresh_b - droop
+set v_sn_one = "$&sn_one"
+set v_sn_zero = "$&sn_zero"
+set v_rep_high_a = "$&rep_high_a"
+set v_rep_high_b = "$&rep_high_b"
+set v_rep_low_a = "$&rep_low_a"
+set v_rep_low_b = "$&rep_low_b"
+let droop_mv = droop*1000
+set v_droop_mv = "$&droop_mv"
+echo "written levels: 1 at $v_sn_one V, 0 at $v_sn_zero V"
+echo "replicas: row 0 at $v_rep_high_a and $v_rep_high_b V, row 15 at $v_rep_low_a and $v_rep_low_b V after $v_droop_mv mV of droop"
+
+* READS FROM THE WRITTEN LEVELS
+* reset parses the deck again, which restores its own sources and default parameters, so the
+* corner's supply is set again with the levels.
+alterparam vdd = $vcorner
+alterparam sn_row0 = $v_sn_one
+alterparam sn_row15 = $v_sn_zero
+alterparam rep_row0_a = $v_rep_high_a
+alterparam rep_row0_b = $v_rep_high_b
+alterparam rep_row15_a = $v_rep_low_a
+alterparam rep_row15_b = $v_rep_low_b
+reset
 
 * ZERO: BISECT VREF
-* q reads 1 above the flip point and 0 below it. The window sits around the bitline at the
-* strobe and never below nominal vref, where the 0 has already read right. Seven steps of a
-* window up to 0.45 V wide leave 3.5 mV.
-let bound = $v_rbl_zero - 0.2
-if bound < $vnom
-  let bound = $vnom
-end
-set lo0 = "$&bound"
-let bound = $v_rbl_zero + 0.25
-set hi0 = "$&bound"
-set lo = "$lo0"
-set hi = "$hi0"
-repeat 7
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  alter vref dc = $mid
-  tran 20p 57.5n 0 0.5n
-  meas tran qz find v(q0) at=57.5n
-  if qz > $half
-    set hi = "$mid"
-  else
-    set lo = "$mid"
+* row 0 (1) then row 15 (0). q reads 1 above the flip point and 0 below it. Five steps over
+* 160 mV around the corner's supply give 5 mV. If every step falls on one side, the window
+* moves that way from its last tested step, up to twice, so a flip point far out is still found.
+alter @vrow[pwl] = [ 0 $vcorner 2.4n $vcorner 2.5n 0 52.4n 0 52.5n $vcorner ]
+let bound = $vcorner - 0.06
+set lo = "$&bound"
+let bound = $vcorner + 0.1
+set hi = "$&bound"
+set lo_tested = 0
+set hi_tested = 0
+set first = 1
+repeat 3
+  set ups = 0
+  set downs = 0
+  repeat 5
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    alter vref dc = $mid
+    tran 20p 57.5n 0 1n
+    let qz = 9
+    meas tran qz find v(q0) at=57.5n
+    if $first > 0
+      let peak = 0
+      let t_zero = -1
+      let rbl_zero = -1
+      let old_zero = 9
+      let supply = 0
+      meas tran peak max v(sa_en) from=52n to=57.5n
+      meas tran t_zero when v(sa_en)=$tenth rise=1 from=52n
+      meas tran rbl_zero find v(rbl0) at=t_zero
+      meas tran old_zero max v(rwl0) from=52.5n to=57.5n
+      meas tran supply find v(vdd) at=1n
+      if peak < $half or rbl_zero < 0 or old_zero > 1 or abs(supply - $vcorner) > 0.001
+        echo "margin: no strobe, wrong supply or failed measure in the read of the 0"
+        set good = 0
+      end
+      set v_rbl_zero = "$&rbl_zero"
+      let old_mv = old_zero*1000
+      set v_old_zero = "$&old_mv"
+      set first = 0
+    end
+    if qz > 5
+      set good = 0
+    end
+    if qz > $half
+      set hi = "$mid"
+      let count = $downs + 1
+      set downs = "$&count"
+    else
+      set lo = "$mid"
+      let count = $ups + 1
+      set ups = "$&count"
+    end
   end
+  if $ups > 0
+    set lo_tested = 1
+  end
+  if $downs > 0
+    set hi_tested = 1
+  end
+  if $lo_tested > 0 and $hi_tested > 0
+    break
+  end
+  if $lo_tested eq 0
+    let bound = $hi - 0.16
+    set lo = "$&bound"
+  end
+  if $hi_tested eq 0
+    let bound = $lo + 0.16
+    set hi = "$&bound"
+  end
+end
+if $lo_tested eq 0 or $hi_tested eq 0
+  echo "margin: the flip point of the 0 is outside three windows"
+  set good = 0
 end
 let flip = ($lo + $hi)/2
 set flip0 = "$&flip"
-set outer0 = 0
-if $flip0 > $hi0 - 0.004
-  set outer0 = 1
-end
-if $lo0 > $vnom and $flip0 < $lo0 + 0.004
-  set good = 0
-end
 
-* ONE: BISECT VREF
+* ONE: TEST, THEN BISECT
+* row 15 (0) then row 0 (1). The figure is the smaller margin, so the 1 is first read with vref
+* as far below nominal as the 0's flip point is above it. If it still reads 1, its margin is the
+* larger and needs no bisection.
 alter @vrow[pwl] = [ 0 0 2.4n 0 2.5n $vcorner 52.4n $vcorner 52.5n 0 ]
-let bound = $v_rbl_one - 0.25
-set lo1 = "$&bound"
-let bound = $v_rbl_one + 0.2
-if bound > $vnom
-  let bound = $vnom
-end
-set hi1 = "$&bound"
-set lo = "$lo1"
-set hi = "$hi1"
-repeat 7
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  alter vref dc = $mid
-  tran 20p 57.5n 0 0.5n
-  meas tran qo find v(q0) at=57.5n
-  if qo > $half
-    set hi = "$mid"
-  else
-    set lo = "$mid"
-  end
-end
-let flip = ($lo + $hi)/2
-set flip1 = "$&flip"
-set outer1 = 0
-if $flip1 < $lo1 + 0.004
-  set outer1 = 1
-end
-if $hi1 < $vnom and $flip1 > $hi1 - 0.004
+let test = 2*$vnom - $flip0
+set test = "$&test"
+alter vref dc = $test
+tran 20p 57.5n 0 1n
+let qo = 9
+let peak = 0
+let t_one = -1
+let rbl_one = -1
+let pre_one = -1
+let old_one = 9
+meas tran qo find v(q0) at=57.5n
+meas tran peak max v(sa_en) from=52n to=57.5n
+meas tran t_one when v(sa_en)=$half rise=1 from=52n
+meas tran rbl_one find v(rbl0) at=t_one
+meas tran pre_one find v(rbl0) at=52n
+meas tran old_one max v(rwl15) from=52.5n to=57.5n
+if peak < $half or rbl_one < 0 or pre_one < 0 or old_one > 1 or qo > 5
+  echo "margin: no strobe or failed measure in the read of the 1"
   set good = 0
 end
-echo "flip points: $flip0 V (0), $flip1 V (1), nominal vref $vnom V"
+set v_rbl_one = "$&rbl_one"
+let drop = (pre_one - rbl_one)*1000
+set v_drop = "$&drop"
+let below = ($vnom - rbl_one)*1000
+set v_below = "$&below"
+let old_mv = old_one*1000
+set v_old_one = "$&old_mv"
+set resolved1 = 0
+set flip1 = "$test"
+if qo < $half
+  set lo = "$test"
+  set hi = "$vnom"
+  set lo_tested = 1
+  set hi_tested = 0
+  let count = 0
+  let span = $hi - $lo
+  while span > 0.005 and count < 6
+    let span = span/2
+    let count = count + 1
+  end
+  set steps = "$&count"
+  set pass = 0
+  while $pass < 3
+    set ups = 0
+    set downs = 0
+    set step = 0
+    while $step < $steps
+      let mid = ($lo + $hi)/2
+      set mid = "$&mid"
+      alter vref dc = $mid
+      tran 20p 57.5n 0 1n
+      let qo = 9
+      meas tran qo find v(q0) at=57.5n
+      if qo > 5
+        set good = 0
+      end
+      if qo > $half
+        set hi = "$mid"
+        let count = $downs + 1
+        set downs = "$&count"
+      else
+        set lo = "$mid"
+        let count = $ups + 1
+        set ups = "$&count"
+      end
+      let count = $step + 1
+      set step = "$&count"
+    end
+    if $downs > 0
+      set hi_tested = 1
+      break
+    end
+    let bound = $lo + 0.16
+    set hi = "$&bound"
+    set steps = 5
+    let count = $pass + 1
+    set pass = "$&count"
+  end
+  if $hi_tested eq 0
+    echo "margin: the flip point of the 1 is outside three windows"
+    set good = 0
+  end
+  let flip = ($lo + $hi)/2
+  set flip1 = "$&flip"
+  set resolved1 = 1
+end
 
 * FIGURES
-* A flip point at the outer edge of its window only bounds that margin from below, which is
-* enough when the other margin is smaller. A flip point at the inner edge gives no figure.
-let margin0 = ($flip0 - $vnom)*1000
-let margin1 = ($vnom - $flip1)*1000
-if $outer0 > 0 and margin0 < margin1
-  set good = 0
-end
-if $outer1 > 0 and margin1 < margin0
-  set good = 0
-end
+echo "bitline at the strobe: $v_rbl_one V (1, at 50 %), $v_rbl_zero V (0, at 10 %)"
+echo "old row word line while the new row decodes: $v_old_one mV (row 15), $v_old_zero mV (row 0)"
+echo "flip points: $flip0 V (0), $flip1 V (1, resolved $resolved1), nominal vref $vnom V"
 if $good > 0
-  let read_margin_mv = margin0
-  if margin1 < margin0
-    let read_margin_mv = margin1
+  let margin0_mv = ($flip0 - $vnom)*1000
+  let read_margin_mv = margin0_mv
+  if $resolved1 > 0
+    let margin1_mv = ($vnom - $flip1)*1000
+    if margin1_mv < margin0_mv
+      let read_margin_mv = margin1_mv
+    end
+    print margin1_mv
   end
+  let zero_offset_mv = ($flip0 - $v_rbl_zero)*1000
   let rbl_drop_mv = $v_drop
-  print margin0 margin1
-  print read_margin_mv rbl_drop_mv
+  let one_below_vref_mv = $v_below
+  let sn_one_v = $v_sn_one
+  let sn_zero_v = $v_sn_zero
+  let rep_high_v = ($v_rep_high_a + $v_rep_high_b)/2
+  let rep_low_v = ($v_rep_low_a + $v_rep_low_b)/2
+  let droop_mv = $v_droop_mv
+  print margin0_mv zero_offset_mv
+  print read_margin_mv rbl_drop_mv one_below_vref_mv
+  print sn_one_v sn_zero_v rep_high_v rep_low_v droop_mv
 else
-  echo "margin: wrong nominal read, missing strobe or undetermined flip point, no figure"
+  echo "margin: failed write, read, strobe or search, no figure"
 end
 rusage elapsed time traniter tranpoints totiter
 .endc
