@@ -1,14 +1,18 @@
 .subckt tapram_column rbl vref sa_en wphase wsel din x q vvdd vdd vss
 
 * STRONGARM LATCH
-* input pair 3 x 0.3 um: the margin bench sees a 26 mV sigma at ss_cold, kickback mismatch included
+* input pair 3 x 0.3 um: 6.7 mV sigma of its own, and a third of the bitline's load
 XN1 d1 rbl tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XN2 d2 vloc tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 2 um tail: the latch decides in about 0.2 ns at tt, inside the strobe's high phase
-XN0 tail sa_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 um cross-coupled pairs: regeneration fast against 2 fF of output wire, small load on the pair
-XN3 o1 o2 d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN4 o2 o1 d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 um tail: the pair discharges d1 and d2 for about 0.4 ns at ss_cold while its source
+* stays up, so the decision is made before the tail pulls the inputs down. A 2 um tail
+* decided within the kick itself and lost 79 mV of a 0's signal.
+XN0 tail sa_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 x 0.3 um NMOS pair: its threshold mismatch reaches the input almost undivided (0.8 mV
+* a mV), so it is sized for 8.8 mV sigma against 29 mV for 1 x 0.15 um
+XN3 o1 o2 d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 o2 o1 d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um PMOS pair: it only restores the winning side, and moves the decision by under 0.05 mV a mV
 XP3 o1 o2 vvdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP4 o2 o1 vvdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -16,8 +20,11 @@ XP4 o2 o1 vvdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * vref is held on a local node while the strobe is high, so the tail's kickback moves both
 * inputs instead of the floating bitline alone
 XV vloc sa_en vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 9 fF, half the bitline: the reference dips about 40 mV further, which favours a 0, the read with the smaller signal
-XCL vss vloc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 x 2 um MIM, 8 fF: with the input gate the node has about 14 fF against the bitline's 18 fF,
+* so the reference dips a little further under the kick and the decision sits about 15 mV above
+* a 0's bitline at ss_cold. The 1, whose signal spreads with the cells' write levels, keeps
+* about 95 mV more margin than the 0.
+XCL vloc vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * latch reset
 * minimum PMOS: restore o1, o2, d1, d2 in the 25 ns low phase, little strobe load
