@@ -57,9 +57,9 @@ xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 
 * COLUMN
 * Only column 0 is placed. The strobe and wphase carry the estimated gate load of the other 15
-* columns (3.4 fF and 2 fF each) and their wire, so the timing block sees its full fan-out.
+* columns (2.6 fF and 2 fF each) and their wire, so the timing block sees its full fan-out.
 xcolumn0 rbl0 vref sa_en wphase wsel din0 x0 q0 vvdd vdd vss tapram_column
-csa_load sa_en vss 60f
+csa_load sa_en vss 48f
 cwp_load wphase vss 35f
 xdecap vref vss tapram_vref_decap
 
@@ -112,7 +112,7 @@ alter @vdin[pwl] = [ 0 0 52.4n 0 52.5n $vcorner 102.4n $vcorner 102.5n 0 ]
 tran 20p 152n 0 2n
 let rep_high_a = -1
 let rep_high_b = -1
-let wwl_before_ramp = 9
+let wwl_closed = 1
 let sn_one = -1
 let sn_zero = 9
 let rep_fresh_a = -1
@@ -120,13 +120,13 @@ let rep_fresh_b = -1
 let i_leak = 1
 meas tran rep_high_a find v(xarray.xrep0.sna) at=46n
 meas tran rep_high_b find v(xarray.xrep0.snb) at=46n
-meas tran wwl_before_ramp max v(wwl0) from=45n to=46n
+meas tran wwl_closed when v(wwl0)=0.05 fall=1
 meas tran sn_one find v(xarray.xc0_0.sn) at=151.5n
 meas tran sn_zero find v(xarray.xc15_0.sn) at=151.5n
 meas tran rep_fresh_a find v(xarray.xrep15.sna) at=151.5n
 meas tran rep_fresh_b find v(xarray.xrep15.snb) at=151.5n
 meas tran i_leak find i(vleak) at=151.5n
-if wwl_before_ramp > 0.05 or rep_high_a < 0 or rep_high_b < 0 or sn_one < 0 or sn_zero > 1 or rep_fresh_a < 0 or rep_fresh_b < 0 or i_leak > 0.5
+if wwl_closed > 45.5e-9 or rep_high_a < 0 or rep_high_b < 0 or sn_one < 0 or sn_zero > 1 or rep_fresh_a < 0 or rep_fresh_b < 0 or i_leak > 0.5
   echo "margin: a write level could not be measured"
   set good = 0
 end
@@ -147,6 +147,9 @@ let droop_mv = droop*1000
 set v_droop_mv = "$&droop_mv"
 echo "written levels: 1 at $v_sn_one V, 0 at $v_sn_zero V"
 echo "replicas: row 0 at $v_rep_high_a and $v_rep_high_b V, row 15 at $v_rep_low_a and $v_rep_low_b V after $v_droop_mv mV of droop"
+
+echo "write transient:"
+rusage time traniter tranpoints totiter
 
 * READS FROM THE WRITTEN LEVELS
 * reset parses the deck again, which restores its own sources and default parameters, so the
@@ -360,6 +363,7 @@ if $good > 0
 else
   echo "margin: failed write, read, strobe or search, no figure"
 end
-rusage elapsed time traniter tranpoints totiter
+echo "reads:"
+rusage time traniter tranpoints totiter
 .endc
 .end

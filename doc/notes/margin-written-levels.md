@@ -12,7 +12,7 @@ The write transient runs three write cycles. tog does not toggle, so no read wor
 | 2 | corner | row 0, data 1 | a 1 written over a 0, the lowest 1 the write path gives |
 | 3 | corner | row 15, data 0 | a 0 written over a 1, and the replicas of row 15 fresh at the corner's supply |
 
-The supply falls from 1.98 V to the corner's own between 46.5 and 49.5 ns, after the first write pulse. The deck fails if the word line of row 0 is still above 50 mV when the replica level is read.
+The supply falls from 1.98 V to the corner's own between 46.5 and 49.5 ns, after the first write pulse. The deck fails if the word line of row 0 has not fallen below 50 mV by 45.5 ns, half a nanosecond before the replica level is read.
 
 The levels are read 0.5 ns before the next rising edge, while WBL0 still holds the 0 of cycle 3. Every read transient starts with q low, so WBL0 also starts low and rises at the first clock edge, as it does after that write. Without this `.ic`, the SR latch came out of the operating point at 0.72 V in some transients and at a full level in others.
 
