@@ -57,14 +57,25 @@ xarray rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 
 * COLUMN
 * Only column 0 is placed. The strobe and wphase carry the estimated gate load of the other 15
-* columns (2.6 fF and 2 fF each) and their wire, so the timing block sees its full fan-out.
+* columns (2.6 fF and 2 fF each) and their wire, so the timing block sees its full fan-out;
+* column 1's pre-driver gate below takes 2 fF of the wphase load.
 xcolumn0 rbl0 vref sa_en wphase wsel din0 x0 q0 vvdd vdd vss tapram_column
 csa_load sa_en vss 48f
-cwp_load wphase vss 35f
+cwp_load wphase vss 33f
 xdecap vref vss tapram_vref_decap
 
+* NEIGHBOUR WRITE DATA
+* Column 1's pre-driver output, as the column's own (a NAND2 and an inverter on wphase). With
+* agg high the neighbour writes a 0 in every write phase, so WBL1 falls and rises again at the
+* end of wphase: on the drawn core WBL1 couples 3.7 fF into RBL0, and a rise while the read
+* phase is open lifts a falling 1. The 1 is read with agg high, the 0 with agg low (WBL1
+* static, and the neighbour's cells hold the 1s that pull RBL1 down beside a 0).
+vagg agg 0 0
+xaggn wphase agg x1_b vvdd vdd vss tapram_tim_nand2 wn=0.84 wp=0.84
+xaggi x1_b x1 vvdd vdd vss tapram_tim_inv wn=0.84 wp=1.68
+
 * ALWAYS-ON EDGE
-xedge vdd vss iso x0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rep_x wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl_rep rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 q0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss ur_en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 tapram_aon
+xedge vdd vss iso x0 x1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss rep_x wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wbl_rep rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 q0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss ur_en dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 tapram_aon
 
 * DROOP PROBE
 * A copy of the cell's write device with WBL and WWL at 0 V, the worst bias for a stored 1,
@@ -164,6 +175,7 @@ alterparam rep_row15_b = $v_rep_low_b
 reset
 
 * ZERO: BISECT VREF
+alter vagg dc = 0
 * row 0 (1) then row 15 (0). q reads 1 above the flip point and 0 below it. Five steps over
 * 160 mV around the corner's supply give 5 mV. If every step falls on one side, the window
 * moves that way from its last tested step, up to twice, so a flip point far out is still found.
@@ -248,6 +260,7 @@ set flip0 = "$&flip"
 * as far below nominal as the 0's flip point is above it. If it still reads 1, its margin is the
 * larger and needs no bisection.
 alter @vrow[pwl] = [ 0 0 2.4n 0 2.5n $vcorner 52.4n $vcorner 52.5n 0 ]
+alter vagg dc = $vcorner
 let test = 2*$vnom - $flip0
 set test = "$&test"
 alter vref dc = $test

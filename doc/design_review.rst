@@ -20,8 +20,8 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
    * - DR2
      - WBL returned high at the end of the write pulse while the slower WWL was still falling, so a written 0 was lifted at sf_cold.
      - serious
-     - ``wphase`` holds WBL data until the next rising clock edge.
-     - pattern bench: the highest WWL at any WBL rise must be below 200 mV (``wwl_at_wbl_rise_mv``), at every corner.
+     - ``wphase`` holds WBL data until about 1 ns after the write pulse, inside the precharge phase (a slow-rise stage on the pulse timer's end). Holding it to the next rising clock edge, as first built, let the WBLs rise in the read phase and kick the neighbour RBLs on the extracted core (see the note on the write bitline kick).
+     - pattern bench: the highest WWL at any WBL rise must be below 200 mV (``wwl_at_wbl_rise_mv``), at every corner. timing_pulse block deck: WWL at 0.2 V at least 0.3 ns before wphase closes, at every crossing.
    * - DR3
      - The RWL enable opened before the old row's decode had fallen, so the old row discharged bitlines and fired the replica early.
      - serious
@@ -45,7 +45,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
    * - DR7
      - No run checked data after a refresh write-back, and the first refresh read could precharge from a rail still at 80 % of vdd.
      - serious
-     - One precharge cycle after iso falls before the first refresh read. The refresh period is a module parameter, 48 cycles in the pattern bench.
+     - One precharge cycle after iso falls before the first refresh read. The refresh period is a module parameter, 64 cycles in the pattern bench.
      - pattern bench, with timed passes inside the sleeps (``timed_passes``). sleep_power reads every row back after the wake.
    * - DR8
      - Decks without tmax and a full 15 us sleep at transistor level cost far more CPU than planned.

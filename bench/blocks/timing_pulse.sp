@@ -70,11 +70,15 @@ let t_rep_wbl = -1
 meas tran t_rep_wbl trig v(wbl_rep) val=$&half fall=2 targ v(wbl_rep) val=$&half rise=2
 let t_wphase = -1
 meas tran t_wphase trig v(clk) val=$&half fall=2 targ v(wphase) val=$&half rise=2
+* wphase must close after the WWL is below 0.2 V (DR2) and before the read phase opens,
+* so the write bitlines return to vdd with precharge on
 let t_wphase_off = -1
-meas tran t_wphase_off trig v(clk) val=$&half rise=3 targ v(wphase) val=$&half fall=1 td=100n
+meas tran t_wphase_off trig v(wwl7) val=0.2 fall=1 td=28n targ v(wphase) val=$&half fall=1 td=28n
+let t_wphase_lead = -1
+meas tran t_wphase_lead trig v(wphase) val=$&half fall=1 td=28n targ v(clk) val=$&half rise=1 td=28n
 let t_pre = -1
 meas tran t_pre trig v(clk) val=$&half fall=2 targ v(pre_b) val=$&half fall=2
-if tw < 0 or t_wwl_en < 0 or t_rep_x < 0 or t_rep_wbl < 0 or t_wphase < 0 or t_wphase_off < 0 or t_pre < 0
+if tw < 0 or t_wwl_en < 0 or t_rep_x < 0 or t_rep_wbl < 0 or t_wphase < 0 or t_wphase_off < 0 or t_wphase_lead < 0 or t_pre < 0
   echo "FAIL: a measure failed"
   let fails = fails + 1
 end
@@ -82,6 +86,10 @@ end
 let frac = t_rep_x / t_wwl_en
 if t_wwl_en > 24e-9 or frac > 0.5
   echo "FAIL: write pulse $&t_wwl_en s, rep_x fraction $&frac"
+  let fails = fails + 1
+end
+if t_wphase_lead < 2e-9
+  echo "FAIL: wphase closes $&t_wphase_lead s before the read phase, not 2 ns"
   let fails = fails + 1
 end
 if fails > 0
@@ -99,6 +107,8 @@ else
   echo "RESULT t_wphase_ns = $&t_wphase_ns"
   let t_wphase_off_ns = t_wphase_off * 1e9
   echo "RESULT t_wphase_off_ns = $&t_wphase_off_ns"
+  let t_wphase_lead_ns = t_wphase_lead * 1e9
+  echo "RESULT t_wphase_lead_ns = $&t_wphase_lead_ns"
   let t_pre_ns = t_pre * 1e9
   echo "RESULT t_pre_ns = $&t_pre_ns"
   echo "RESULT rep_x_fraction = $&frac"

@@ -177,7 +177,7 @@ meas tran t_rep_x trig v(rep_x) val=$&half rise=1 td=130n targ v(rep_x) val=$&ha
 let t_wwl_low = -1
 meas tran t_wwl_low trig v(wwl7) val=$&half fall=1 td=130n targ v(wwl7) val=$&low fall=1 td=130n
 let t_wphase_fall = -1
-meas tran t_wphase_fall trig v(wwl7) val=$&half fall=1 td=130n targ v(wphase) val=$&half fall=1 td=150n
+meas tran t_wphase_fall trig v(wwl7) val=$&half fall=1 td=130n targ v(wphase) val=$&half fall=1 td=130n
 let vrep = -1
 meas tran vrep find v(rbl_rep) when v(sae0)=$&half rise=1 td=105n
 let vdet = -1
