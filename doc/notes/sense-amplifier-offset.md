@@ -21,7 +21,7 @@ The cells add a spread of their own that the column cannot remove. With the writ
 
 ## Runs
 
-Margin deck at ss_cold with written levels and reltol 3e-4, schematic with estimated wire loads. Both flip points were bisected in every run of this table (a scratch copy of the deck forced the search of the 1), and a 1 flip point beyond 347 mV counts as 347 mV.
+Margin deck at ss_cold with written levels and reltol 3e-4, schematic with estimated wire loads. In the scratch runs both flip points were bisected every time (a copy of the deck forced the search of the 1), and a 1 flip point beyond 347 mV counts as 347 mV. The last row is `signoff sim signoff/tapram.toml margin --corner ss_cold --samples 30` on the committed deck, which bisects the 1 only where it is the smaller margin (2 of 30 samples).
 
 | Column | Nominal margins, 0 and 1 (mV) | Samples | Offset of the 0, mean and sigma (mV) | read_margin_mv, mean and sigma (mV) |
 |---|---|---|---|---|
@@ -29,10 +29,10 @@ Margin deck at ss_cold with written levels and reltol 3e-4, schematic with estim
 | tail 0.5 um | 217.5, 270.7 | nominal only | | |
 | tail 0.5 um, latch 2 x 0.3 um | 217.5, 287.1 | nominal only | | |
 | tail 0.5 um, latch 2 x 0.3 um, MIM 1.6 x 1.6 um | 242.5, 259.8 | 10 | 55.6, 8.6 | 232.5, 33.3 |
-| tail 0.5 um, latch 2 x 0.3 um, MIM 2 x 2 um | 207.5, 303.5 | see below | | |
+| tail 0.5 um, latch 2 x 0.3 um, MIM 2 x 2 um | 207.5, 303.5 | 30, signoff deck | 14.6, 7.9 | 203.2, 13.6 |
 | tail 0.5 um, latch 2 x 0.3 um, MIM 2.4 x 2.4 um | 182.5, 336.3 | nominal only | | |
 
-The offset of the 0 is its flip point less its bitline at the strobe's 10 % point. With the 1.6 um MIM the 0 and 1 margins were equal at the nominal sample, but the lowest sample (144.9 mV) was set by a weak 1. Moving the decision 35 mV toward the 0 with the 2 um MIM gives, on the same ten samples, an estimated 212 mV mean and 14 mV sigma, against 233 mV and 33 mV. At 2.4 um the 0 becomes the smaller margin in every sample and the mean falls to about 188 mV.
+The offset of the 0 is its flip point less its bitline at the strobe's 10 % point. With the 1.6 um MIM the 0 and 1 margins were equal at the nominal sample, but the lowest sample (144.9 mV) was set by a weak 1. Moving the decision 35 mV toward the 0 with the 2 um MIM gave, on the same ten samples, an estimated 212 mV mean and 14 mV sigma, against 233 mV and 33 mV. At 2.4 um the 0 becomes the smaller margin in every sample and the mean falls to about 188 mV. The 30-sample run of the final column gives 162.5 mV at mean less 3 sigma (lowest sample 158.0 mV, set by a 1), against the row's 50 mV, and an offset of 23.7 mV at 3 sigma against the plan's 30 mV.
 
 Sensitivities, from 30 mV gate shifts at the nominal sample (5 mV steps):
 
