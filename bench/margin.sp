@@ -69,7 +69,8 @@ xdecap vref vss tapram_vref_decap
 * agg high the neighbour writes a 0 in every write phase, so WBL1 falls and rises again at the
 * end of wphase: on the drawn core WBL1 couples 3.7 fF into RBL0, and a rise while the read
 * phase is open lifts a falling 1. The 1 is read with agg high, the 0 with agg low (WBL1
-* static, and the neighbour's cells hold the 1s that pull RBL1 down beside a 0).
+* static). The neighbour cells start at the written levels that are worst for each read: a 0
+* beside the 1 in row 0, so RBL1 stays high, and a 1 beside the 0 in row 15, so RBL1 falls.
 vagg agg 0 0
 xaggn wphase agg x1_b vvdd vdd vss tapram_tim_nand2 wn=0.84 wp=0.84
 xaggi x1_b x1 vvdd vdd vss tapram_tim_inv wn=0.84 wp=1.68
@@ -88,6 +89,7 @@ vleak leak 0 {vdd/2}
 * writes move both cells. The control section puts the written levels here before the reads.
 .param sn_row0=1 sn_row15=1 rep_row0_a=0.5 rep_row0_b=0.5 rep_row15_a=0.5 rep_row15_b=0.5
 .ic v(xarray.xc0_0.sn)={sn_row0} v(xarray.xc15_0.sn)={sn_row15}
+.ic v(xarray.xc0_1.sn)={sn_row15} v(xarray.xc15_1.sn)={sn_row0}
 .ic v(xarray.xrep0.sna)={rep_row0_a} v(xarray.xrep0.snb)={rep_row0_b}
 .ic v(xarray.xrep15.sna)={rep_row15_a} v(xarray.xrep15.snb)={rep_row15_b}
 
@@ -175,10 +177,10 @@ alterparam rep_row15_b = $v_rep_low_b
 reset
 
 * ZERO: BISECT VREF
-alter vagg dc = 0
 * row 0 (1) then row 15 (0). q reads 1 above the flip point and 0 below it. Five steps over
 * 160 mV around the corner's supply give 5 mV. If every step falls on one side, the window
 * moves that way from its last tested step, up to twice, so a flip point far out is still found.
+alter vagg dc = 0
 alter @vrow[pwl] = [ 0 $vcorner 2.4n $vcorner 2.5n 0 52.4n 0 52.5n $vcorner ]
 let bound = $vcorner - 0.06
 set lo = "$&bound"

@@ -20,7 +20,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
    * - DR2
      - WBL returned high at the end of the write pulse while the slower WWL was still falling, so a written 0 was lifted at sf_cold.
      - serious
-     - ``wphase`` holds WBL data until about 1 ns after the write pulse, inside the precharge phase (a slow-rise stage on the pulse timer's end). Holding it to the next rising clock edge, as first built, let the WBLs rise in the read phase and kick the neighbour RBLs on the extracted core (see the note on the write bitline kick).
+     - ``wphase`` holds WBL data until about 1 ns after the write pulse, inside the precharge phase (a slow-rise stage on the pulse timer's end). Holding it to the next rising clock edge, as first built, let the WBLs rise in the read phase and kick the neighbour RBLs on the extracted core (design note "Write bitline rising in the read phase").
      - pattern bench: the highest WWL at any WBL rise must be below 200 mV (``wwl_at_wbl_rise_mv``), at every corner. timing_pulse block deck: WWL at 0.2 V at least 0.3 ns before wphase closes, at every crossing.
    * - DR3
      - The RWL enable opened before the old row's decode had fallen, so the old row discharged bitlines and fired the replica early.

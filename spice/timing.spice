@@ -107,8 +107,8 @@ XU2 un ur_en vvdd vdd vss tapram_tim_inv wn=0.84 wp=1.68
 * write bitline that carried a 0 is back at vdd before the read phase opens. Held
 * to the clock edge instead, it rose with precharge off and kicked its neighbour
 * read bitline through 3.7 fF of drawn coupling, about 14 % of the swing.
-XWD dend wdl vvdd vdd vss tapram_tim_slow_rise lslow=3.2  ; about 1 ns at tt, as one pulse-timer stage: the selected WWL is below 0.2 V before the WBLs rise (DR2)
-XWL wdl wlate vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
+XWD dend wdl vvdd vdd vss tapram_tim_slow_rise lslow=3.2  ; 1.0 ns at tt, 0.56 ns at ff_0c_1v98 (1.6 um gave 0.35 ns at tt): the WWL is below 0.2 V before the WBLs rise (DR2)
+XWL wdl wlate vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84  ; one NAND3 input
 XW1 ck_b act wlate wpn vvdd vdd vss tapram_tim_nand3 wn=1.26 wp=0.84
 XW2 wpn wphase vvdd vdd vss tapram_tim_inv wn=2 wp=4  ; 16 pre-driver inputs and 56 um of line
 

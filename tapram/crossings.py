@@ -55,7 +55,7 @@ BUDGETS = {
     "decoder_delay": [("t_decode_ns", None, 2.0), ("dtog_margin_ns", 0.0, None)],
     "wl_driver_edges": [("t_rwl_on_ps", None, 2000.0), ("t_wwl_on_ps", None, 2000.0), ("tf_wwl_ps", None, 2000.0),
                         ("unselected_wwl_v", None, 0.1), ("unselected_rwl_v", None, 0.1)],
-    "timing_pulse": [("tw_ns", 8.0, 20.0), ("t_wphase_off_ns", 0.3, None), ("t_wphase_lead_ns", 2.0, None)],
+    "timing_pulse": [("tw_ns", 8.0, 20.0), ("t_wphase_off_ns", 0.3, None), ("t_wphase_early_ns", 2.0, None)],
     "timing_read": [("skew_sa_ps", None, 200.0), ("vbl1_v", None, "vdd-0.25"), ("vbl0_v", "vdd-0.15", "vdd+0.05"),
                     ("old15_v", None, 0.05), ("old7_v", None, 0.05)],
     "header": [("t_startup_ns", None, 100.0), ("t_pgood_ns", None, 100.0), ("i_inrush_ma", None, 5.0)],

@@ -74,11 +74,11 @@ meas tran t_wphase trig v(clk) val=$&half fall=2 targ v(wphase) val=$&half rise=
 * so the write bitlines return to vdd with precharge on
 let t_wphase_off = -1
 meas tran t_wphase_off trig v(wwl7) val=0.2 fall=1 td=28n targ v(wphase) val=$&half fall=1 td=28n
-let t_wphase_lead = -1
-meas tran t_wphase_lead trig v(wphase) val=$&half fall=1 td=28n targ v(clk) val=$&half rise=1 td=28n
+let t_wphase_early = -1
+meas tran t_wphase_early trig v(wphase) val=$&half fall=1 td=28n targ v(clk) val=$&half rise=1 td=28n
 let t_pre = -1
 meas tran t_pre trig v(clk) val=$&half fall=2 targ v(pre_b) val=$&half fall=2
-if tw < 0 or t_wwl_en < 0 or t_rep_x < 0 or t_rep_wbl < 0 or t_wphase < 0 or t_wphase_off < 0 or t_wphase_lead < 0 or t_pre < 0
+if tw < 0 or t_wwl_en < 0 or t_rep_x < 0 or t_rep_wbl < 0 or t_wphase < 0 or t_wphase_off < 0 or t_wphase_early < 0 or t_pre < 0
   echo "FAIL: a measure failed"
   let fails = fails + 1
 end
@@ -88,8 +88,12 @@ if t_wwl_en > 24e-9 or frac > 0.5
   echo "FAIL: write pulse $&t_wwl_en s, rep_x fraction $&frac"
   let fails = fails + 1
 end
-if t_wphase_lead < 2e-9
-  echo "FAIL: wphase closes $&t_wphase_lead s before the read phase, not 2 ns"
+if t_wphase_off < 0.3e-9
+  echo "FAIL: wphase closes $&t_wphase_off s after the WWL is at 0.2 V, not 0.3 ns"
+  let fails = fails + 1
+end
+if t_wphase_early < 2e-9
+  echo "FAIL: wphase closes $&t_wphase_early s before the read phase, not 2 ns"
   let fails = fails + 1
 end
 if fails > 0
@@ -107,8 +111,8 @@ else
   echo "RESULT t_wphase_ns = $&t_wphase_ns"
   let t_wphase_off_ns = t_wphase_off * 1e9
   echo "RESULT t_wphase_off_ns = $&t_wphase_off_ns"
-  let t_wphase_lead_ns = t_wphase_lead * 1e9
-  echo "RESULT t_wphase_lead_ns = $&t_wphase_lead_ns"
+  let t_wphase_early_ns = t_wphase_early * 1e9
+  echo "RESULT t_wphase_early_ns = $&t_wphase_early_ns"
   let t_pre_ns = t_pre * 1e9
   echo "RESULT t_pre_ns = $&t_pre_ns"
   echo "RESULT rep_x_fraction = $&frac"

@@ -8,7 +8,7 @@ The margin bench missed it because it tied every other column's write data low, 
 
 wphase now closes about 1 ns after the write pulse, while the precharge is still on (`tapram_timing`, a slow-rise stage of one pulse-timer length on dend, then an inverter into a NAND3 with ck_b and act). A WBL that carried a 0 is back at vdd before the read phase opens, and its kick lands on a bitline held by the precharge row. The delay keeps DR2: the WBL still rises after the selected WWL is below 0.2 V.
 
-The timing_pulse deck checks both sides at every crossing and sign-off corner: the time from the WWL at 0.2 V to wphase at half supply (`t_wphase_off_ns`, at least 0.3 ns) and the lead of wphase over the read phase (`t_wphase_lead_ns`, at least 2 ns). The timing_read deck now fails a data-0 bitline more than 50 mV above the supply at the strobe.
+The timing_pulse deck checks both sides at every crossing and sign-off corner: the time from the WWL at 0.2 V to wphase at half supply (`t_wphase_off_ns`, at least 0.3 ns) and the time from wphase closing to the read phase opening (`t_wphase_early_ns`, at least 2 ns). The timing_read deck now fails a data-0 bitline more than 50 mV above the supply at the strobe.
 
 | Run | Corner | WWL at 0.2 V to wphase off (ns) | wphase off before the read phase (ns) |
 |---|---|---|---|
@@ -22,4 +22,6 @@ The timing_pulse deck checks both sides at every crossing and sign-off corner: t
 
 ## Margin bench
 
-The margin bench now places column 1's pre-driver (a NAND2 and an inverter on wphase) in front of its always-on WBL stage. The 1 is read with the neighbour writing a 0 in every write phase, the worst case for a falling 1, and the 0 is read with the neighbour's WBL static and its cells holding 1s. With the fix the nominal sample at ss_cold gives a 1 margin of 198.5 mV and a 0 margin of 237.5 mV (extracted core, `signoff sim signoff/tapram.toml margin --corner ss_cold --samples 0`), and the data-0 bitline at its strobe point is 1.639 V.
+The margin bench now places column 1's pre-driver (a NAND2 and an inverter on wphase) in front of its always-on WBL stage. The 1 is read with the neighbour writing a 0 in every write phase, the worst case for a falling 1, and the 0 is read with the neighbour's WBL static and a 1 in the neighbour cell of its row, whose falling RBL1 pulls down beside the 0. The 1's neighbour cell holds a 0. With the fix the nominal sample at ss_cold gives a 1 margin of 198.0 mV and a 0 margin of 232.5 mV (extracted core, `signoff sim signoff/tapram.toml margin --corner ss_cold --samples 0`), and the data-0 bitline at its strobe point is 1.633 V.
+
+The timing_read deck, rerun with the fix at the sign-off corners (`python3 -m tapram.crossings timing_read --locked`, extracted core), puts the data-0 bitline at the strobe 31 mV above the supply at tt, 37 mV at ss_cold, 5 mV at ff_hot, 26 mV at sf_cold and 41 mV at fs_hot. Before the fix it was 247 mV above at ss_0c_1v62_rc_low. The deck was not rerun at the seven crossings.
