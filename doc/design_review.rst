@@ -83,6 +83,71 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - A pass covers 16 rows from the row after the last one refreshed, wrapping round. The wake does not clear that counter, except the first wake after power-up.
      - Project row ``refresh_row_age`` (bench ``refresh``, the sequencer in Icarus): the oldest row must stay within 340 cycles under repeated short sleeps, one-cycle wakes and sparse accesses.
 
+Review of the first cut
+-----------------------
+
+The first cut, with every block at transistor level and the array not yet drawn, was reviewed with numbers worked through it. Each finding is fixed at its cause. The last column names the run or test that covers it. Figures named "schematic" come from the blocks with estimated wire loads, and "extracted" from the drawn core's capacitance extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The StrongARM's 2 um full-drive tail integrated for about 0.1 ns, so a read of a 0 at ss_cold was decided while the tail's kick was pulling both inputs down. The measured offset was six to eight times the input pair's own mismatch.
+     - serious
+     - A 0.5 um tail, 2 x 0.3 um latch NMOS, and vref sampled onto a 2 x 2 um MIM plate that moves with the bitline's kick (``tapram_column``). The input pair is unchanged.
+     - Row read_margin (margin bench, 30 samples at ss_cold). Schematic: 162.5 mV at mean less 3 sigma, lowest sample 158.0 mV (design note "Sense amplifier offset and the read margin").
+   * - RV2
+     - The margin bench started its storage nodes from fixed levels and the replicas at their 1.98 V level, the best case for the read of a 0.
+     - serious
+     - The bench writes both cells and both replica pairs through the real write path in every run. The 1 is read with the replicas at their 1.98 V written level, and the 0 with fresh replicas less 17 us of droop.
+     - Margin bench, which prints the written levels (design note "Margin deck with written levels and a bracketed replica").
+   * - RV3
+     - The sleep_power program counted a 12-row refresh pass, about 2 uW low.
+     - serious
+     - The bench measures a whole 16-row pass and fails unless it sees exactly one WWL pulse on every row in its window.
+     - Row sleep_power at tt: 11.13 uW (schematic, design note "Sleep power counted a 12-row pass").
+   * - RV4
+     - Doubling ``average_power`` or turning the sign of the turn-on term still passed ``make test``.
+     - serious
+     - Known-answer tests for every power figure: -100 uA at 1.8 V is 180 uW, a known 1 pJ pulse, the sleep sum of one pass and one turn-on a period.
+     - ``tests/test_power.py``. Both mutations were applied to a copy of the code, and each made the tests fail.
+   * - RV5
+     - The README's access figures came from a measure that the tree no longer had.
+     - minor
+     - Every figure in the README names the run of the tree that made it.
+     - README results table.
+   * - RV6
+     - No bench read all 16 rows back after a wake from a fully gated periphery.
+     - minor
+     - The pattern bench runs a 64-cycle refresh period, and two of its three sleeps end with the periphery fully gated. Every row is read after each of those wakes.
+     - Row pattern at every corner: 0 errors in 768 bits at all five corners (schematic, design note "Pattern bench woke only inside timed passes").
+   * - RV7
+     - An ideal 10 fF capacitor set the dummy decode row's margin.
+     - minor
+     - Six spare row-gate inputs (NAND2) on the dummy predecode line.
+     - decoder_delay block deck: dtog 56, 86, 41, 42 and 64 ps behind the slowest dec line at tt, ss_cold, ff_hot, sf_cold and fs_hot, and at least 42 ps at the crossings (design note "Dummy decode row without margin").
+   * - RV8
+     - Sleep power away from tt was estimated, not simulated.
+     - minor
+     - ``make sleep-corners`` runs the sleep_power bench at every corner.
+     - 11.13, 8.32, 25.26, 8.34 and 10.26 uW at tt, ss_cold, ff_hot, sf_cold and fs_hot (schematic). The ff_hot figure is listed in ``signoff/pending`` because the row is specified at tt only.
+   * - RV9
+     - With mismatch the replica strobe had not been checked against the slowest data 1.
+     - minor
+     - No design change. The margin bench prints how far the data 1 is below vref at the strobe in every sample.
+     - Margin bench, schematic: at least 130 mV below vref over 30 samples at ss_cold and at least 1,080 mV over 10 samples at ff_hot. The access bench was not run with samples. The column's offset is 23.7 mV at 3 sigma against the plan's 30 mV. The detector's trip point (0.30 to 0.52 of vvdd) stays in ``signoff/pending``.
+   * - K1
+     - Found on the extracted core. A WBL that had carried a 0 rose at the start of the read phase and kicked its neighbour RBL through 3.7 fF. A 1 read beside it failed (-45.9 mV margin at ss_cold).
+     - serious
+     - wphase closes about 1 ns after the write pulse, inside the precharge phase.
+     - Margin bench, which reads its 1 beside a neighbour writing a 0: 198.0 mV at ss_cold, nominal sample (extracted). timing_pulse and timing_read block decks at the crossings (design note "Write bitline rising in the read phase").
+
 Results so far
 --------------
 

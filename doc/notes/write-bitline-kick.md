@@ -24,4 +24,4 @@ The timing_pulse deck checks both sides at every crossing and sign-off corner: t
 
 The margin bench now places column 1's pre-driver (a NAND2 and an inverter on wphase) in front of its always-on WBL stage. The 1 is read with the neighbour writing a 0 in every write phase, the worst case for a falling 1, and the 0 is read with the neighbour's WBL static and a 1 in the neighbour cell of its row, whose falling RBL1 pulls down beside the 0. The 1's neighbour cell holds a 0. With the fix the nominal sample at ss_cold gives a 1 margin of 198.0 mV and a 0 margin of 232.5 mV (extracted core, `signoff sim signoff/tapram.toml margin --corner ss_cold --samples 0`), and the data-0 bitline at its strobe point is 1.633 V.
 
-The timing_read deck, rerun with the fix at the sign-off corners (`python3 -m tapram.crossings timing_read --locked`, extracted core), puts the data-0 bitline at the strobe 31 mV above the supply at tt, 37 mV at ss_cold, 5 mV at ff_hot, 26 mV at sf_cold and 41 mV at fs_hot. Before the fix it was 247 mV above at ss_0c_1v62_rc_low. The deck was not rerun at the seven crossings.
+The timing_read deck, rerun with the fix at the sign-off corners (`python3 -m tapram.crossings timing_read --locked`, extracted core), puts the data-0 bitline at the strobe 31 mV above the supply at tt, 37 mV at ss_cold, 5 mV at ff_hot, 26 mV at sf_cold and 41 mV at fs_hot. At the seven crossings (`python3 -m tapram.crossings timing_read`) the worst is 41 mV above at fs_70c_1v62. Before the fix it was 247 mV above at ss_0c_1v62_rc_low.
