@@ -177,9 +177,11 @@ alterparam rep_row15_b = $v_rep_low_b
 reset
 
 * ZERO: BISECT VREF
-* row 0 (1) then row 15 (0). q reads 1 above the flip point and 0 below it. Five steps over
-* 160 mV around the corner's supply give 5 mV. If every step falls on one side, the window
-* moves that way from its last tested step, up to twice, so a flip point far out is still found.
+* row 0 (1) then row 15 (0). q reads 1 above the flip point and 0 below it. Four steps over
+* 160 mV around the corner's supply give 10 mV, fine against the 50 mV limit and a sigma of
+* tens of mV (5 mV took two more transients a sample). If every step falls on one side, the
+* window moves that way from its last tested step, up to twice, so a flip point far out is
+* still found.
 alter vagg dc = 0
 alter @vrow[pwl] = [ 0 $vcorner 2.4n $vcorner 2.5n 0 52.4n 0 52.5n $vcorner ]
 let bound = $vcorner - 0.06
@@ -192,7 +194,7 @@ set first = 1
 repeat 3
   set ups = 0
   set downs = 0
-  repeat 5
+  repeat 4
     let mid = ($lo + $hi)/2
     set mid = "$&mid"
     alter vref dc = $mid
@@ -299,7 +301,7 @@ if qo < $half
   set hi_tested = 0
   let count = 0
   let span = $hi - $lo
-  while span > 0.005 and count < 6
+  while span > 0.010 and count < 5
     let span = span/2
     let count = count + 1
   end
@@ -337,7 +339,7 @@ if qo < $half
     end
     let bound = $lo + 0.16
     set hi = "$&bound"
-    set steps = 5
+    set steps = 4
     let count = $pass + 1
     set pass = "$&count"
   end

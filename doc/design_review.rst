@@ -101,7 +101,7 @@ The first cut, with every block at transistor level and the array not yet drawn,
      - The StrongARM's 2 um full-drive tail integrated for about 0.1 ns, so a read of a 0 at ss_cold was decided while the tail's kick was pulling both inputs down. The measured offset was six to eight times the input pair's own mismatch.
      - serious
      - A 0.5 um tail, 2 x 0.3 um latch NMOS, and vref sampled onto a 2 x 2 um MIM plate that moves with the bitline's kick (``tapram_column``). The input pair is unchanged.
-     - Row read_margin (margin bench, 30 samples at ss_cold). Schematic: 162.5 mV at mean less 3 sigma, lowest sample 158.0 mV (design note "Sense amplifier offset and the read margin").
+     - Row read_margin (margin bench, 30 samples at ss_cold). Schematic: 162.5 mV at mean less 3 sigma, lowest sample 158.0 mV (design note "Sense amplifier offset and the read margin"). Extracted core: see K2.
    * - RV2
      - The margin bench started its storage nodes from fixed levels and the replicas at their 1.98 V level, the best case for the read of a 0.
      - serious
@@ -141,12 +141,17 @@ The first cut, with every block at transistor level and the array not yet drawn,
      - With mismatch the replica strobe had not been checked against the slowest data 1.
      - minor
      - No design change. The margin bench prints how far the data 1 is below vref at the strobe in every sample.
-     - Margin bench, schematic: at least 130 mV below vref over 30 samples at ss_cold and at least 1,080 mV over 10 samples at ff_hot. The access bench was not run with samples. The column's offset is 23.7 mV at 3 sigma against the plan's 30 mV. The detector's trip point (0.30 to 0.52 of vvdd) stays in ``signoff/pending``.
+     - Margin bench, schematic: at least 130 mV below vref over 30 samples at ss_cold and at least 1,080 mV over 10 samples at ff_hot. Extracted core with the replica load of K2: at least 151 mV over 30 samples at ss_cold. The access bench was not run with samples. The column's offset is 23.7 mV at 3 sigma against the plan's 30 mV. The detector's trip point (0.30 to 0.52 of vvdd) stays in ``signoff/pending``.
    * - K1
      - Found on the extracted core. A WBL that had carried a 0 rose at the start of the read phase and kicked its neighbour RBL through 3.7 fF. A 1 read beside it failed (-45.9 mV margin at ss_cold).
      - serious
      - wphase closes about 1 ns after the write pulse, inside the precharge phase.
      - Margin bench, which reads its 1 beside a neighbour writing a 0: 198.0 mV at ss_cold, nominal sample (extracted). timing_pulse and timing_read block decks at the crossings (design note "Write bitline rising in the read phase").
+   * - K2
+     - Found on the extracted core with mismatch. The strobe came when a nominal data 1 had fallen about 360 mV, and the cell's read current spread (sigma 39 mV in that fall) left the weakest 1 at 71.5 mV. read_margin was 40.5 mV at mean less 3 sigma (clean-clone CI run of commit 0754427).
+     - serious
+     - An 11.4 fF kit MIM capacitor on the replica bitline at the detector, so the strobe comes when a data 1 has fallen about 40 % further.
+     - Row read_margin, extracted: 165.8 mV at mean less 3 sigma over 30 samples at ss_cold, lowest sample 160.5 mV (``signoff sim``, design note "Strobe too early for a weak data 1"); the CI figure is in the README.
 
 Results so far
 --------------

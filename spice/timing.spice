@@ -91,6 +91,10 @@ XRD rc rwl_en vvdd vdd vss tapram_tim_inv wn=2 wp=4  ; 16 NAND2 inputs and 56 um
 XMDP det rbl_rep vvdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  ; DC trip 0.53 vvdd at tt, so it fires near 0.4 vvdd on the falling replica
 XMDN det rbl_rep dm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDS dm sb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Extra replica bitline load, 11.4 fF on the replica bitline's 29.9 fF: the pair then strobes
+* when a data 1 has fallen about 40 % further, which the 3-sigma spread of the cell's read
+* current needs at ss_cold (design note "Strobe too early for a weak data 1").
+XCREP rbl_rep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5  ; 11.4 fF at tt
 
 * STROBE
 XS1 det ck sn vvdd vdd vss tapram_tim_nand2 wn=0.84 wp=0.84

@@ -42,3 +42,5 @@ The replica detector fires at 0.30 (sf_0c_1v62) to 0.52 (fs_70c_1v62) of vvdd, n
 The first timing_read runs on the extracted core put a data-0 bitline 247 mV above a 1.62 V supply at the strobe (ss_0c_1v62_rc_low). The write bitlines rose in the read phase and kicked their neighbour read bitlines. The cause and the fix are in the design note "Write bitline rising in the read phase". The case is kept in two places: the margin bench, which is the read_margin row, now reads its 1 beside a neighbour that writes a 0, and the timing_read budget fails a data-0 bitline more than 50 mV above the supply.
 
 Every other block met its budget at every crossing as first drawn, so nothing else was mended.
+
+The 11.4 fF load on the replica bitline (design note "Strobe too early for a weak data 1") came after these runs, and the block decks were not rerun at the crossings with it. The sign-off corners were run with it in CI (README).

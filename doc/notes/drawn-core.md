@@ -69,6 +69,8 @@ From 1.8 to 0.9 V the totals are 26.23 and 30.68 fF. The same deck on the schema
 
 With two cells pulling rbl_rep, a data 1 of the same age has fallen by C_rep / (2 C_data) of the replica's fall when the detector trips. Equal loads would give one half. At 29.87 against 25.90 fF the strobe comes about 15 % later in bitline time, and a data 1 has fallen by 0.58 of the replica's fall instead of 0.5. A stored 0 droops for 15 % longer before the strobe as well.
 
+The timing block now adds a 11.4 fF kit MIM capacitor on rbl_rep at the detector, which makes the replica's load 41.3 fF against 25.90 fF, so a data 1 has fallen by 0.80 of the replica's fall at the trip, and a stored 0 droops for 60 % longer than with equal loads. The reason and the runs are in the design note "Strobe too early for a weak data 1".
+
 ## Benches on the extracted core
 
 The read access row of `signoff run signoff/tapram_array.toml -j 2` (commit 0026004, the other blocks as of 49951c1), with the core extracted and every other block on its schematic:

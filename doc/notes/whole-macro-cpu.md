@@ -49,3 +49,16 @@ All runs are single-thread at tt unless named, on the shared 8-core machine, wit
 | sleep_power, after | deb5e5c | 4.25 us, 84 cycles | 1,260 s | 85,968 | 17,933 |
 
 The pattern deck is still the longest run, at 1,135 to 1,367 s a corner here, about 19 CPU-minutes on the machine of the first CI run (which took 1,381 s at tt where this machine took 1,668 s). Its 218 cycles hold 137 with the header on, and an active cycle costs about 186 time points, 108 of them in the 4 ns of the read. Every wake makes a 16-row pass due that user accesses do not count toward, so the two entry passes of about 14 rows each stay even after a full round-robin of swaps. They could only go with a change to the sequencer.
+
+## Third cut
+
+Once the core was extracted, the margin bench became the largest item: each sample writes its cells, then runs 13 transients of 57.5 ns on the extracted array (one write, five bisection steps for the 0, a test read and six steps for the 1). 30 samples at ss_cold took 230.5 CPU-minutes (`signoff sim signoff/tapram.toml margin --corner ss_cold --samples 30`, eight runs at once, the tree of commit c9fa0b1 with the replica load of the design note "Strobe too early for a weak data 1").
+
+The bisection now stops at 10 mV instead of 5 mV: four steps over the 0's 160 mV window and at most five for the 1. A quantisation step of 10 mV adds about 3 mV of sigma to a figure whose sigma is 20 mV and whose limit is 50 mV. Two scratch copies of the deck at ss_cold (extracted core) compared both:
+
+| Sample | 5 mV: 1 / 0 margin | Iterations | 10 mV: 1 / 0 margin | Iterations |
+|---|---|---|---|---|
+| A | 205.6 / 217.5 mV | 25,478 | 204.9 / 215.0 mV | 21,267 |
+| B | 218.6 / 227.5 mV | 25,696 | 221.5 / 225.0 mV | 21,700 |
+
+That is 17 % fewer iterations a sample. No corner, sample or check went. The sign-off total after this cut is in the README's CPU table, from the CI run that it names.
