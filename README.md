@@ -23,74 +23,92 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tapram.toml` in `.ci/run` on a clean clone of commit a0629eb, on the schematic: every block as transistors with junction areas and estimated wire loads, the array not drawn yet. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer.
+Every figure below comes from `.ci/run` on a clean clone of commit aba2573, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Read access, 50 % RWL to valid dout | at most 12 ns | 1.27 ns | 2.56 ns at ss_cold | met on the schematic |
-| Wake-up from a gated periphery | at most 300 ns | 151.5 ns | 203.1 ns at ss_cold | met on the schematic |
-| Pattern bit errors, 768 bits a corner | 0 | 0 | 0 at every corner | met on the schematic |
-| Active power, one swap a cycle | at most 200 uW | 158.2 uW | tt only | met on the schematic |
-| Sleep power | at most 15 uW | 9.19 uW | tt only | met on the schematic |
-| Header start-up | at most 300 ns | 8.9 ns | 12.4 ns at ss_cold | met on the schematic |
-| Read margin, 3 sigma over 30 samples | at least 50 mV | 83.2 mV, nominal sample | 45.5 mV at ss_cold | missed, pending |
-| Retention, ff_hot at 1.62 V, 10 samples | at least 20 us | 60 us, nominal sample | 60 us in every sample, the end of the bench | met on the schematic |
-| Wake-up, stretch | at most 150 ns | 151.5 ns | 203.1 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
-| Retention, stretch | at least 50 us | | 60 us | met (stretch) |
+| Read access, 50 % RWL to valid dout | at most 12 ns | 1.58 ns | 3.46 ns at ss_cold | met, extracted core |
+| Wake-up from a gated periphery | at most 300 ns | 151.7 ns | 204.1 ns at ss_cold | met, extracted core |
+| Pattern bit errors, 768 bits a corner | 0 | 0 | 0 at every corner, 768 bits each, two gated wakes | met, extracted core |
+| Active power, one swap a cycle | at most 200 uW | 164.9 uW | tt only | met, extracted core |
+| Sleep power | at most 15 uW | 11.51 uW | tt only | met, extracted core |
+| Header start-up | at most 300 ns | 9.6 ns | 13.3 ns at ss_cold | met, extracted core |
+| Read margin, mean less 3 sigma over 30 samples | at least 50 mV | | 164.4 mV at ss_cold (mean 225.5 mV, sigma 20.4 mV, lowest sample 157.0 mV) | met, extracted core |
+| Retention, ff_hot at 1.62 V, 10 samples | at least 20 us | | 55 us in every sample, the end of the bench | met, extracted core |
+| Wake-up, stretch | at most 150 ns | 151.7 ns | 204.1 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
+| Retention, stretch | at least 50 us | | 55 us in every sample | met (stretch), extracted core |
 | Model access error, logic bench, flow | see the limits file | | | not built yet, pending |
-| Project row: replica node above a fresh 1, from a 1.98 V start | at most 20 mV | | -10.6 mV at ss_cold | met on the schematic (`signoff sim`) |
-| Project row: oldest row under short sleeps and sparse accesses | at most 340 cycles | 305 cycles | RTL in Icarus | met (`signoff sim`) |
+| Project row: replica node above a fresh 1, from a 1.98 V start | at most 20 mV | | -10.7 mV at ss_cold | met, extracted core |
+| Project row: oldest row under short sleeps and sparse accesses | at most 340 cycles | 305 cycles | RTL in Icarus | met |
 
-The tt column of the margin and retention rows comes from `signoff sim ... --corner tt --samples 0`. The sleep figure is one pass (88.3 pJ) and one header turn-on (8.8 pJ) every 15 us, plus 2.72 uW of gated power, of which the sequencer's clocking is 2.61 uW. The sequencer takes 27.5 uW of the active figure.
+The drawn core, `signoff run signoff/tapram_array.toml` in the same CI run, ends in SIGNOFF PASS: Magic DRC clean, netgen LVS matched, and read access with the core extracted 1.75 ns at tt, 3.76 ns at ss_cold and 1.16 ns at ff_hot (at most 12 ns; that configuration also extracts the kit cells of the dout path). Its planted layout fault, a replica cell that is not mirrored, fails LVS as it should, and the macro's planted circuit fault, a replica written 1 over 1, fails the replica row.
+
+The core is 44.0 x 55.34 um, 2,435 um², or 9.51 um² a bit with its replica pairs and precharge row (the lvs figure tapram_array.area_um2; design note "Drawn core"). doc/tapram_array_layout.png is drawn from the GDS by `make plot`.
+
+The active figure includes 26.7 uW of the synthesized sequencer. The sleep figure is one 16-row pass (121.0 pJ, 16 refresh pulses counted) and one header turn-on (9.1 pJ) every 15 us, plus 2.84 uW of gated power, of which the sequencer's clocking is 2.64 uW. The sleep power at the other corners (`make sleep-corners`, schematic, before the core was extracted) is in the design note "Sleep power at every corner", and the ff_hot figure, 25.3 uW, is in signoff/pending.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt && make all` | installs the Python packages, compiles the sequencer for the benches, synthesizes it to kit cells and writes the bench stimuli |
-| `signoff run signoff/tapram.toml` | runs every bench at its corners and judges every row |
-| `make test` | runs the pytest tests of the measurement and table code |
+| `python3 -m pip install -r requirements.txt && make all` | installs the Python packages, compiles the sequencer for the benches, synthesizes it to kit cells, writes the bench stimuli and draws the core into build/layout/tapram_array.gds |
+| `signoff run signoff/tapram.toml` | runs every bench of the macro at its corners, on the extracted core, and judges every row |
+| `signoff run signoff/tapram_array.toml` | DRC, LVS and extraction of the drawn core, and the read access row with the core extracted |
+| `make test` | runs the pytest tests of the measurement, power and table code |
 
-`signoff sim signoff/tapram.toml BENCH --corner tt` runs one bench at one corner while designing. `make tables` sweeps the gm/ID and delay tables, and `make sizing` prints the sizes that the SPICE comments cite.
+While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one bench at one corner. Outside CI:
+
+| Command | What it does |
+|---|---|
+| `make plot` | remakes doc/tapram_array_layout.png from the GDS |
+| `make loads` | read bitline and replica bitline loads at the sense inputs, on the extracted core at tt |
+| `make crossings` | each block's shortest deck at the crossings of the specification's ranges (design note "Blocks at the crossings of the specified ranges") |
+| `make sleep-corners` | the sleep_power bench at every corner |
+| `make tables`, `make sizing` | the gm/ID and delay tables, and the sizes that the SPICE comments cite |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top netlist tapram.spice |
+| layout/ | tapram_array.py, the gdstk script that draws the core; plot.py; the bitline load deck |
 | rtl/ | sequencer.sv |
 | bench/ | ngspice decks, one a bench, with shared parts in bench/include/ and block decks in bench/blocks/ |
-| tapram/ | measurement, stimuli, tables and sizing in Python |
+| tapram/ | measurement, stimuli, crossings, tables and sizing in Python |
 | flow/ | the synthesis script of the sequencer |
-| signoff/ | tapram.toml, the locked limits and the pending list |
-| tests/ | pytest tests, and tests/rtl/ for the sequencer's row-age testbench |
-| doc/ | block interfaces, design review, design notes |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | pytest tests, tests/rtl/ for the sequencer's testbenches, tests/faults/ for the planted faults |
+| doc/ | block interfaces, design review, design notes, the layout plot |
 
 ## How the benches run
 
+- Every bench of signoff/tapram.toml simulates the drawn core from its extraction (capacitance only, with coupling), and every other block from its schematic with junction areas and estimated wire loads.
 - The whole-macro benches drive the pins from an XSPICE vector source through 1 kohm with 100 ps edges. Host inputs change 2 ns after each rising edge, and dout drives 20 fF.
 - In the access, wake and pattern benches the sequencer is its RTL in Icarus through d_cosim. Its outputs change after the kit flop's clock-to-Q from the kit's Liberty and drive kit buffers at transistor level. The corner is told by its supply, so the skewed corners at 1.62 V take the slow clock-to-Q.
-- The pattern bench runs the sequencer with a 48-cycle refresh period, so every 2 us sleep holds a timed pass and the wake lands inside it. The other benches run the product's 300 cycles.
-- In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (see doc/notes/whole-macro-cpu.md).
+- The pattern bench runs the sequencer with a 64-cycle refresh period. Its first sleep holds a timed pass with the wake inside it, and its second and third sleeps end with the periphery fully gated, after which every row is read back. The other benches run the product's 300 cycles.
+- The retention bench writes a 1 and a 0 through the real write path at 1.62 V and gates vvdd through the header between reads, which come every 5 us to 55 us, each with the header turned on for it.
+- The margin bench writes both cells and the replica pairs through the real write path, reads the 1 beside a neighbour column writing a 0, and bisects vref to 10 mV for each value.
+- In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (design note "Whole-macro decks far over their CPU budget").
 - Every deck uses the KLU solver. The wake, pattern and power decks also set reltol 3e-3 and device bypass, which moved read access by about 1 % in a comparison at tt.
 
-## Bench CPU at tt
+## Bench CPU
 
-Single-thread runs at tt on the schematic. CPU is the run's time from its deck to its log, which includes about 35 s of loading the kit's models. The first six come from the clean-clone CI run of commit a0629eb, and margin and retention from `signoff sim --corner tt --samples 0`.
+Single-thread ngspice analysis time of each bench at tt, from the logs of the CI run of commit aba2573 on this 8-core machine, with eight runs at once, which about doubles each run against a run alone (access at tt: 711 s here, 338 s alone in the design note "Drawn core"). Margin, retention and replica are not run at tt in CI; their tt figures come from `signoff sim signoff/tapram.toml BENCH --corner tt --samples 0` on the same tree, three at once. Every bench simulates the extracted core.
 
 | Bench | Simulated | CPU | Iterations | Time points |
 |---|---|---|---|---|
-| access | 0.85 us, 16 cycles | 236 s | 21,527 | 5,353 |
-| wake | 2.2 us, 43 cycles | 276 s | 35,713 | 8,250 |
-| pattern | 10.35 us, 206 cycles | 1,381 s | 186,507 | 43,208 |
-| header | 0.3 us | 59 s | 4,956 | 1,529 |
-| active_power | 2.1 us, 41 cycles | 668 s | 50,628 | 10,437 |
-| sleep_power | 4.55 us, 90 cycles | 1,052 s | 83,200 | 18,188 |
-| margin, one sample | two reads and a vref bisection | 172 s | 23,692 | 4,738 |
-| retention, one sample | 60 us | 294 s | 48,935 | 10,471 |
+| access | 0.85 us, 16 cycles | 711 s | 23,757 | 5,922 |
+| wake | 2.2 us, 43 cycles | 868 s | 35,031 | 7,627 |
+| pattern | 10.95 us, 218 cycles | 3,282 s | 167,531 | 36,429 |
+| header | 0.3 us | 141 s | 4,671 | 1,528 |
+| active_power | 1.95 us, 38 cycles | 1,693 s | 51,973 | 9,695 |
+| sleep_power | 4.25 us, 84 cycles | 2,758 s | 89,795 | 18,920 |
+| margin, one sample | a write, then reads and vref bisections | 143 s (the 1 needed no bisection at tt) | 10,370 | 2,288 |
+| retention, one sample | 55 us | 262 s | 17,737 | 3,657 |
+| replica | four write pulses | 210 s for the whole command (the deck prints no analysis time) | | |
 
-The signoff run in CI took 44 minutes on 8 cores, against the 30 minutes the specification aims at.
+The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 807.3 CPU-minutes, tapram_array 28.0, total 835.3 CPU-minutes, in about 124 minutes of wall time on 8 cores (113 of them for tapram). That is over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at, and stands in signoff/pending with its three attempts (design note "Whole-macro decks far over their CPU budget"). Of it, the 30 margin samples took 137.6 minutes of analysis and the five pattern runs 272 minutes.

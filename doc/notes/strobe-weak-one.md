@@ -27,3 +27,5 @@ Scratch copies of the margin deck of four samples at ss_cold, with the capacitor
 With 11.4 fF, the 30-sample run at ss_cold gives 165.8 mV at the mean less 3 sigma (mean 225.8 mV, sigma 20.0 mV, lowest sample 160.5 mV), against 40.5 mV before (`signoff sim signoff/tapram.toml margin --corner ss_cold --samples 30`, extracted core, the tree of commit c9fa0b1 with the capacitor added and the bench's bisection still at 5 mV). The 1 was the lower margin in 7 of the 30 samples. The data 1 had fallen 351.1 to 528.5 mV at the strobe (sigma 41.1 mV), and the 0 margin was 217.5 to 257.5 mV. The strobe came 0.1 ns later than before (t_one, the strobe at half supply, 54.70 to 54.78 ns in the bench's time against 54.55 to 54.63 ns).
 
 The access row's figures after the change are in the README, from the CI run that names its commit.
+
+The clean-clone CI run of commit aba2573, which also has the bisection at 10 mV (design note "Whole-macro decks far over their CPU budget"), gives 164.4 mV (mean 225.5 mV, sigma 20.4 mV, lowest sample 157.0 mV), and read access of 1.58 ns at tt and 3.46 ns at ss_cold (extracted core).
