@@ -43,7 +43,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit aba2573, unle
 
 The drawn core, `signoff run signoff/tapram_array.toml` in the same CI run, ends in SIGNOFF PASS: Magic DRC clean, netgen LVS matched, and read access with the core extracted 1.75 ns at tt, 3.76 ns at ss_cold and 1.16 ns at ff_hot (at most 12 ns; that configuration also extracts the kit cells of the dout path). Its planted layout fault, a replica cell that is not mirrored, fails LVS as it should, and the macro's planted circuit fault, a replica written 1 over 1, fails the replica row.
 
-The core is 44.0 x 55.34 um, 2,435 um², or 9.51 um² a bit with its replica pairs and precharge row (the lvs figure tapram_array.area_um2; design note "Drawn core"). doc/tapram_array_layout.png is drawn from the GDS by `make plot`.
+The core is 44.0 x 55.34 um, 2,435 um², or 9.51 um² a bit with its replica pairs and precharge row (tapram_array.area_um2, 2,434.96 um², from the lvs check of the same CI run; 256 bits). doc/tapram_array_layout.png is drawn from the GDS by `make plot`.
 
 The active figure includes 26.7 uW of the synthesized sequencer. The sleep figure is one 16-row pass (121.0 pJ, 16 refresh pulses counted) and one header turn-on (9.1 pJ) every 15 us, plus 2.84 uW of gated power, of which the sequencer's clocking is 2.64 uW. The sleep power at the other corners (`make sleep-corners`, schematic, before the core was extracted) is in the design note "Sleep power at every corner", and the ff_hot figure, 25.3 uW, is in signoff/pending.
 
