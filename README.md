@@ -97,7 +97,7 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 
 ## Bench CPU
 
-Single-thread ngspice analysis time of each bench at tt, from the logs of the CI run of commit aba2573 on this 8-core machine, with eight runs at once, which about doubles each run against a run alone (access at tt: 711 s here, 338 s alone in the design note "Drawn core"). Margin, retention and replica are not run at tt in CI; their tt figures come from `signoff sim signoff/tapram.toml BENCH --corner tt --samples 0` on the same tree, three at once. Every bench simulates the extracted core.
+Single-thread ngspice analysis time of each bench at tt, from the logs of the CI run of commit aba2573 on this 8-core machine, with eight runs at once, which about doubles each run against a run alone (access at tt: 711 s here, 338 s alone in the design note "Drawn core"). Margin, retention and replica are not run at tt in CI; their tt figures come from `signoff sim signoff/tapram.toml BENCH --corner tt --samples 0` on the same tree, three at once (replica: see its row). Every bench simulates the extracted core.
 
 | Bench | Simulated | CPU | Iterations | Time points |
 |---|---|---|---|---|
@@ -109,6 +109,6 @@ Single-thread ngspice analysis time of each bench at tt, from the logs of the CI
 | sleep_power | 4.25 us, 84 cycles | 2,758 s | 89,795 | 18,920 |
 | margin, one sample | a write, then reads and vref bisections | 143 s (the 1 needed no bisection at tt) | 10,370 | 2,288 |
 | retention, one sample | 55 us | 262 s | 17,737 | 3,657 |
-| replica | four write pulses | 210 s for the whole command (the deck prints no analysis time) | | |
+| replica | four write pulses | 210 s, ngspice's user and system time for the deck of that run, rerun beside the CI run (the deck prints no analysis time) | | |
 
 The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 807.3 CPU-minutes, tapram_array 28.0, total 835.3 CPU-minutes, in about 124 minutes of wall time on 8 cores (113 of them for tapram). That is over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at, and stands in signoff/pending with its three attempts (design note "Whole-macro decks far over their CPU budget"). Of it, the 30 margin samples took 137.6 minutes of analysis and the five pattern runs 272 minutes.

@@ -10,11 +10,11 @@ The replica pair had been sized to strobe when a nominal data 1 had fallen about
 
 ## Fix
 
-A kit MIM capacitor (`sky130_fd_pr__cap_mim_m3_1`, 2 x 2.5 um, 11.4 fF at tt) now loads the replica bitline at the detector in `tapram_timing`. The replica bitline had 29.9 fF at tt (design note "Drawn core", bitline loads), so it now has 41.3 fF, 38 % more, and the strobe comes when a data 1 has fallen about 40 % further: C_rep / (2 C_data) goes from 0.58 to 0.80 of the replica's fall. This is a stated difference between the replica bitline's load and a data bitline's load (design note "Drawn core"), and it only delays the strobe. The detector, the replica cells and the data cell are unchanged, so the strobe still tracks the cell over process, supply, temperature and the age of the replica data. A data 0 stays near the precharge level, so the later strobe cost the 0 margin about 5 mV.
+A kit MIM capacitor (`sky130_fd_pr__cap_mim_m3_1`, 2 x 2.5 um, 11.4 fF at tt) now loads the replica bitline at the detector in `tapram_timing`. The replica bitline had 29.9 fF at tt (design note "Drawn core", bitline loads), so it now has 41.3 fF, 38 % more, and the strobe comes when a data 1 has fallen about 40 % further: C_rep / (2 C_data) goes from 0.58 to 0.80 of the replica's fall. This is a stated difference between the replica bitline's load and a data bitline's load (design note "Drawn core"), and it only delays the strobe. The detector, the replica cells and the data cell are unchanged, so the strobe still tracks the cell over process, supply, temperature and the age of the replica data. A data 0 stays near the precharge level, and over 30 samples the 0 margin was 217.5 to 257.5 mV after the change against 207.5 to 247.5 mV before, so the later strobe cost the 0 nothing that these runs can see.
 
 ## Runs
 
-Scratch copies of the margin deck of four samples at ss_cold, with the capacitor added to their netlists (extracted core). Adding a device changes the draw of the devices after it in the netlist, so these are four more samples for each size, not the same four samples again.
+Scratch copies of the margin deck of four samples at ss_cold, with the capacitor added to their netlists (extracted core). With a device added the samples need not keep their draw (sample 16 moved further than the load alone explains), so the rows are not compared sample for sample, only as sets.
 
 | Load on the replica bitline | Sample 1 | Sample 16 | Sample 18 | Sample 29 |
 |---|---|---|---|---|

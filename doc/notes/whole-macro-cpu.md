@@ -52,7 +52,7 @@ The pattern deck is still the longest run, at 1,135 to 1,367 s a corner here, ab
 
 ## Third cut
 
-Once the core was extracted, the margin bench became the largest item: each sample writes its cells, then runs 13 transients of 57.5 ns on the extracted array (one write, five bisection steps for the 0, a test read and six steps for the 1). 30 samples at ss_cold took 230.5 CPU-minutes (`signoff sim signoff/tapram.toml margin --corner ss_cold --samples 30`, eight runs at once, the tree of commit c9fa0b1 with the replica load of the design note "Strobe too early for a weak data 1").
+Once the core was extracted, the margin bench became the largest item: each sample runs one write transient of 152 ns and then up to 12 reads of 57.5 ns on the extracted array (five bisection steps for the 0, a test read of the 1, and up to six steps for the 1). 30 samples at ss_cold took 230.5 CPU-minutes (`signoff sim signoff/tapram.toml margin --corner ss_cold --samples 30`, eight runs at once, the tree of commit c9fa0b1 with the replica load of the design note "Strobe too early for a weak data 1").
 
 The bisection now stops at 10 mV instead of 5 mV: four steps over the 0's 160 mV window and at most five for the 1. A quantisation step of 10 mV adds about 3 mV of sigma to a figure whose sigma is 20 mV and whose limit is 50 mV. Two scratch copies of the deck at ss_cold (extracted core) compared both:
 
