@@ -9,8 +9,9 @@ tapram margin: column slice written and read through the decoder, word-line driv
 .include $ROOT/spice/aon.spice
 
 * The decision near the flip point follows the integration error, and at the default reltol the
-* strobe moved by up to 80 ps with the time grid, so the tolerance is tightened.
-.options reltol=3e-4
+* strobe moved by up to 80 ps with the time grid, so the tolerance is tightened. A 0.1 mV node
+* tolerance saves 5 % of the iterations and left sample 2 at ss_cold unchanged (241.17 mV).
+.options reltol=3e-4 vntol=1e-4
 
 * SUPPLIES
 vsup vdd 0 pwl(0 {vdd} 1n {vdd})

@@ -1,6 +1,8 @@
-tapram retention: a stored 1 and a stored 0 held with the periphery gated, read every 5 us
+tapram retention: a stored 1 and a stored 0 held with the periphery gated, read every 11 us
 .param vdd=1.8 vref_drop=0.2
-.param spacing=5u reads=11
+* Each read, with the header turned on for it, costs far more than a hold. Five reads 11 us
+* apart cover the 20 us limit (the read at 22 us) and the 50 us stretch row (55 us).
+.param spacing=11u reads=5
 .csparam spacing={spacing}
 .csparam reads={reads}
 .include $ROOT/spice/array.spice
@@ -10,6 +12,10 @@ tapram retention: a stored 1 and a stored 0 held with the periphery gated, read 
 .include $ROOT/spice/timing.spice
 .include $ROOT/spice/aon.spice
 .include $ROOT/spice/header.spice
+
+* A 0.1 mV node tolerance halves the iterations of the 11 us holds and moves the stored levels at
+* 55 us by under 0.1 mV. Device bypass must stay off: it let the stored 1 rise over the holds.
+.options vntol=1e-4
 
 * SUPPLIES
 vsup vdd 0 {vdd}
