@@ -51,7 +51,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Decks without tmax and a full 15 us sleep at transistor level cost far more CPU than planned.
      - serious
      - Every deck sets tstep and tmax. sleep_power composes one pass and one header turn-on over 15 us with 20 gated cycles.
-     - CPU table in the README.
+     - CPU table in the README, and the sign-off CPU total that CI prints.
    * - DR9
      - Two replica columns on one bitline doubled its load, so the strobe came at a data fall of vdd/2.
      - minor

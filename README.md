@@ -90,10 +90,10 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 - The whole-macro benches drive the pins from an XSPICE vector source through 1 kohm with 100 ps edges. Host inputs change 2 ns after each rising edge, and dout drives 20 fF.
 - In the access, wake and pattern benches the sequencer is its RTL in Icarus through d_cosim. Its outputs change after the kit flop's clock-to-Q from the kit's Liberty and drive kit buffers at transistor level. The corner is told by its supply, so the skewed corners at 1.62 V take the slow clock-to-Q.
 - The pattern bench runs the sequencer with a 64-cycle refresh period. Its first sleep holds a timed pass with the wake inside it, and its second and third sleeps end with the periphery fully gated, after which every row is read back. The other benches run the product's 300 cycles.
-- The retention bench writes a 1 and a 0 through the real write path at 1.62 V and gates vvdd through the header between reads, which come every 5 us to 55 us, each with the header turned on for it.
+- The retention bench writes a 1 and a 0 through the real write path at 1.62 V and gates vvdd through the header between reads, which come every 11 us to 55 us, each with the header turned on for it.
 - The margin bench writes both cells and the replica pairs through the real write path, reads the 1 beside a neighbour column writing a 0, and bisects vref to 10 mV for each value.
 - In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (design note "Whole-macro decks far over their CPU budget").
-- Every deck uses the KLU solver. The wake, pattern and power decks also set reltol 3e-3 and device bypass, which moved read access by about 1 % in a comparison at tt.
+- Every deck uses the KLU solver, and ngspice runs in its HSPICE mode (`set ngbehavior=hs`), which loads the kit's binned transistor models several times faster with the same figures. The access, wake, pattern and power decks also set reltol 3e-3, vntol 0.1 mV, abstol 0.1 nA and device bypass, which moved read access at tt from 1.577 to 1.600 ns. The margin and retention decks set vntol 0.1 mV and keep bypass off (design note "Whole-macro decks far over their CPU budget").
 
 ## Bench CPU
 

@@ -2,7 +2,7 @@
 
 The retention deck writes row 0 through tapram_decoder, tapram_wl_driver, tapram_timing and the always-on WBL stage of tapram_aon at 1.62 V, with a 1 in column 0 and a 0 in column 1. iso then rises, so the always-on NAND2 parks every WBL at vdd and the clamps hold every word line at vss, and one cycle later the header (tapram_header) turns off and its rail discharge empties vvdd.
 
-The stored values are read every 5 us up to 55 us. Each read repeats the sequencer's timed pass around one read cycle, with every output 0.4 ns after its edge:
+The stored values are read every 11 us up to 55 us (every 5 us until the fourth cut of the design note "Whole-macro decks far over their CPU budget"). Each read repeats the sequencer's timed pass around one read cycle, with every output 0.4 ns after its edge:
 
 | Time from the read edge | Event |
 |---|---|
@@ -14,7 +14,7 @@ The stored values are read every 5 us up to 55 us. Each read repeats the sequenc
 
 act falls before clk does, so the cycle has no write phase and the read is not written back. The clock pulses only at the read, because the edges in between find act low and cost time points. A read counts only if vvdd was below 50 mV just before the header turned on, pgood was high before the edge that samples it, and the strobe fired. If any read misses one of these the deck prints no figure. t_retention_us is the time of the last read before the first wrong one.
 
-Reads every 5 us resolve the figure to 5 us, which is enough to judge the 20 us row and the 50 us stretch row. Each read costs about 265 time points now that it turns the header on and off, so reads every 1 us would cost about four times as many time points in all.
+Reads every 11 us resolve the figure to 11 us. The read at 22 us judges the 20 us row and the read at 55 us the 50 us stretch row. Each read costs about 265 time points because it turns the header on and off, so reads every 1 us would cost about ten times as many time points in all.
 
 ## Results
 

@@ -62,3 +62,47 @@ The bisection now stops at 10 mV instead of 5 mV: four steps over the 0's 160 mV
 | B | 218.6 / 227.5 mV | 25,696 | 221.5 / 225.0 mV | 21,700 |
 
 That is 17 % fewer iterations a sample. No corner, sample or check went. The sign-off total after this cut is in the README's CPU table, from the CI run that it names.
+
+## Fourth cut
+
+The CI run of commit 0e2e34d was stopped at the CI run's limit of 120 minutes, before its sign-off had finished. Two costs were missing from the tables above, which give ngspice's analysis time alone.
+
+The first is loading the circuit. The kit's transistors are subcircuits that hold every size bin as its own model card, and ngspice copies them into each instance and then searches them by name, so the load time grows with the square of the transistor count. A plain deck of kit nfets took 2.7, 8.3 and 39.4 s of subcircuit expansion for 400, 800 and 1,600 of them. The whole macro has 3,051 transistors, and its access deck spent 257 s in expansion beside 362 s of analysis (six runs at once). ngspice's HSPICE mode (`set ngbehavior=hs`, the spice init of both configurations) expanded the 800 nfets in 1.4 s and the 1,600 in 3.6 s, and the whole macro in 41 to 45 s. It gave the same operating point in the plain deck, the same iterations and read access (23,757 and 1.5773 ns) in the access deck at tt, and the same mismatch draw (margin sample 1 at ss_cold: flip points 1.645 and 1.195 V, 225.0 mV, as in the CI run of commit aba2573).
+
+The second is the load of the other runs. With eight at once, each run took about twice the CPU that it takes alone, so the CPU figures of one run must be doubled to estimate CI.
+
+We then measured tolerances on the access deck at tt (extracted core, 850 ns):
+
+| Options beside KLU | Iterations | Time points | t_access_ns |
+|---|---|---|---|
+| defaults | 23,757 | 5,922 | 1.5773 |
+| reltol 3e-3, bypass | 16,064 | 3,632 | 1.6155 |
+| reltol 3e-3, bypass, vntol 1e-4, abstol 1e-10 | 14,841 | 3,590 | 1.5998 |
+| the same with reltol 1e-2 | 9,716 | 2,152 | 1.4178 |
+| reltol 3e-3, bypass, vntol 1e-4, abstol 1e-10, chgtol 1e-13 | 8,671 | 1,721 | 1.3788 |
+
+trtol 200, itl4 40, minbreak 20 ps and a tstep of 200 ps left the iterations unchanged (within 0.2 %), so the steps in the read phase are not set by truncation error. A fifth of the time points are rejected. The third row is now the setting of every whole-macro deck (access, wake, pattern and both power decks). The access deck, which had kept the defaults, moves by 1.4 %. The two looser rows move read access by 10 % or more and were not taken.
+
+The retention deck (ff_hot, 1.62 V, sample 1) had spent most of its iterations in the holds, not the reads:
+
+| Retention deck | Iterations | Time points | Stored 1 and 0 at 55 us |
+|---|---|---|---|
+| 5 reads, tmax 500 ns | 19,101 | 2,032 | 0.95521 and 0.00823 V |
+| 5 reads, tmax 100 ns | 11,006 | 2,234 | 0.95521 and 0.00821 V |
+| 5 reads, vntol 1e-4 | 9,618 | 1,821 | 0.95527 and 0.00824 V |
+| 5 reads, vntol 1e-4, tmax 100 ns | 10,045 | 2,249 | 0.95527 and 0.00822 V |
+| 11 reads, vntol 1e-4, tmax 100 ns | 18,362 | 4,077 | 0.95529 and 0.00912 V |
+| 5 reads, bypass | 17,713 | 1,950 | 0.96666 and 0.00863 V |
+
+With bypass the stored 1 rose over the holds, so the retention and margin decks keep it off. The deck now sets vntol 1e-4 and reads five times, 11 us apart (22 us covers the 20 us limit and 55 us the 50 us stretch row), where it had read eleven times, 5 us apart. The CI run of commit aba2573 had taken 17,737 iterations a sample with eleven reads. The margin deck also sets vntol 1e-4: sample 2 at ss_cold took 23,378 iterations against 24,522, with the same flip points (1.665 and 1.17883 V) and figure (241.17 mV).
+
+Single runs at tt with these settings (`signoff sim`, up to eight runs at once):
+
+| Bench | Iterations before (CI run of aba2573) | Iterations after | Figure after |
+|---|---|---|---|
+| wake | 35,031 | 32,855 | t_wake_ns 151.68 |
+| active_power | 51,973 | 44,523 | p_active_uw 164.88 |
+| sleep_power | 89,795 | 83,332 | p_sleep_uw 11.529 |
+| pattern | 167,531 | 159,393 | bit_errors 0, 768 bits |
+
+No corner, sample, row or check went. The sign-off total after this cut is in the README's CPU table, from the CI run that it names.
