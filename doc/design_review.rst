@@ -111,7 +111,7 @@ The first cut, with every block at transistor level and the array not yet drawn,
      - The sleep_power program counted a 12-row refresh pass, about 2 uW low.
      - serious
      - The bench measures a whole 16-row pass and fails unless it sees exactly one WWL pulse on every row in its window.
-     - Row sleep_power at tt: 11.13 uW (schematic, design note "Sleep power counted a 12-row pass"), and 11.51 uW with 16 pulses counted on the extracted core (CI run of commit aba2573).
+     - Row sleep_power at tt: 11.13 uW (schematic, design note "Sleep power counted a 12-row pass"), and 11.51 uW with 16 pulses counted on the extracted core (CI run of commit aba2573), 11.53 uW in the CI run of commit 9a257b4.
    * - RV4
      - Doubling ``average_power`` or turning the sign of the turn-on term still passed ``make test``.
      - serious
@@ -151,18 +151,18 @@ The first cut, with every block at transistor level and the array not yet drawn,
      - Found on the extracted core with mismatch. The strobe came when a nominal data 1 had fallen about 360 mV, and the cell's read current spread (sigma 39 mV in that fall) left the weakest 1 at 71.5 mV. read_margin was 40.5 mV at mean less 3 sigma (clean-clone CI run of commit 0754427).
      - serious
      - An 11.4 fF kit MIM capacitor on the replica bitline at the detector, so the strobe comes when a data 1 has fallen about 40 % further.
-     - Row read_margin, extracted: 165.8 mV at mean less 3 sigma over 30 samples at ss_cold, lowest sample 160.5 mV (``signoff sim``, design note "Strobe too early for a weak data 1"), and 164.4 mV in the clean-clone CI run of commit aba2573, with the bisection at 10 mV (lowest sample 157.0 mV).
+     - Row read_margin, extracted: 165.8 mV at mean less 3 sigma over 30 samples at ss_cold, lowest sample 160.5 mV (``signoff sim``, design note "Strobe too early for a weak data 1"), and 164.4 mV in the clean-clone CI run of commit aba2573, with the bisection at 10 mV (lowest sample 157.0 mV); 164.3 mV in the CI run of commit 9a257b4 (lowest sample 157.0 mV).
 
 Results so far
 --------------
 
-Unless named otherwise, from the clean-clone CI run of commit aba2573 at all five corners, with the core extracted and every other block on its schematic.
+Unless named otherwise, from the clean-clone CI run of commit 9a257b4 at all five corners, with the core extracted and every other block on its schematic.
 
-- DR1: the wake bench saw vvdd at 0.95 mV (tt) to 11.3 mV (ff_hot) and every WBL within 0.01 mV of vdd before the wake, at all five corners.
-- DR2: the highest write word line at any WBL rise in the pattern bench was 5.6 to 11.1 mV over the five corners.
+- DR1: the wake bench saw vvdd at 0.82 mV (sf_cold) to 11.3 mV (ff_hot) and every WBL within 0.01 mV of vdd before the wake, at all five corners.
+- DR2: the highest write word line at any WBL rise in the pattern bench was 7.2 to 11.6 mV over the five corners.
 - DR3: in the margin bench the old row's read word line stayed under 1 mV while the new row decoded, in every sample at ss_cold.
 - DR5 and DR7: the pattern bench read all 768 bits back with no error at every corner, with one timed pass and a wake inside it, and two wakes from a fully gated periphery each followed by reads of all 16 rows.
-- DR6: the synthesized sequencer draws 2.64 uW over 20 gated cycles at tt (sleep_power bench).
+- DR6: the synthesized sequencer draws 2.66 uW over 20 gated cycles at tt (sleep_power bench).
 - DR9: a data 1 was 151 mV or more below vref at the strobe in every one of the 30 samples at ss_cold (margin bench).
 - DR10: wake-up is 151.7 ns at tt and 204.1 ns at ss_cold, the worst of the five corners.
 - R2-1: with rep_x the replica storage node ends 10.7 mV below a freshly written 1 after each of four pulses (``bench/replica.sp``, ss_cold). With rep_x held low it ended 288 mV above it, in an earlier run of the same deck on the schematic, and the planted fault replica_one_over_one fails the row in CI.

@@ -23,17 +23,17 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit aba2573, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer.
+Every figure below comes from `.ci/run` on a clean clone of commit 9a257b4, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Read access, 50 % RWL to valid dout | at most 12 ns | 1.58 ns | 3.46 ns at ss_cold | met, extracted core |
+| Read access, 50 % RWL to valid dout | at most 12 ns | 1.61 ns | 3.52 ns at ss_cold | met, extracted core |
 | Wake-up from a gated periphery | at most 300 ns | 151.7 ns | 204.1 ns at ss_cold | met, extracted core |
 | Pattern bit errors, 768 bits a corner | 0 | 0 | 0 at every corner, 768 bits each, two gated wakes | met, extracted core |
 | Active power, one swap a cycle | at most 200 uW | 164.9 uW | tt only | met, extracted core |
-| Sleep power | at most 15 uW | 11.51 uW | tt only | met, extracted core |
+| Sleep power | at most 15 uW | 11.53 uW | tt only | met, extracted core |
 | Header start-up | at most 300 ns | 9.6 ns | 13.3 ns at ss_cold | met, extracted core |
-| Read margin, mean less 3 sigma over 30 samples | at least 50 mV | | 164.4 mV at ss_cold (mean 225.5 mV, sigma 20.4 mV, lowest sample 157.0 mV) | met, extracted core |
+| Read margin, mean less 3 sigma over 30 samples | at least 50 mV | | 164.3 mV at ss_cold (mean 225.2 mV, sigma 20.3 mV, lowest sample 157.0 mV) | met, extracted core |
 | Retention, ff_hot at 1.62 V, 10 samples | at least 20 us | | 55 us in every sample, the end of the bench | met, extracted core |
 | Wake-up, stretch | at most 150 ns | 151.7 ns | 204.1 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
 | Retention, stretch | at least 50 us | | 55 us in every sample | met (stretch), extracted core |
@@ -41,11 +41,11 @@ Every figure below comes from `.ci/run` on a clean clone of commit aba2573, unle
 | Project row: replica node above a fresh 1, from a 1.98 V start | at most 20 mV | | -10.7 mV at ss_cold | met, extracted core |
 | Project row: oldest row under short sleeps and sparse accesses | at most 340 cycles | 305 cycles | RTL in Icarus | met |
 
-The drawn core, `signoff run signoff/tapram_array.toml` in the same CI run, ends in SIGNOFF PASS: Magic DRC clean, netgen LVS matched, and read access with the core extracted 1.75 ns at tt, 3.76 ns at ss_cold and 1.16 ns at ff_hot (at most 12 ns; that configuration also extracts the kit cells of the dout path). Its planted layout fault, a replica cell that is not mirrored, fails LVS as it should, and the macro's planted circuit fault, a replica written 1 over 1, fails the replica row.
+The drawn core, `signoff run signoff/tapram_array.toml` in the same CI run, ends in SIGNOFF PASS: Magic DRC clean, netgen LVS matched, and read access with the core extracted 1.78 ns at tt, 3.81 ns at ss_cold and 1.18 ns at ff_hot (at most 12 ns; that configuration also extracts the kit cells of the dout path). Its planted layout fault, a replica cell that is not mirrored, fails LVS as it should, and the macro's planted circuit fault, a replica written 1 over 1, fails the replica row.
 
 The core is 44.0 x 55.34 um, 2,435 um², or 9.51 um² a bit with its replica pairs and precharge row (tapram_array.area_um2, 2,434.96 um², from the lvs check of the same CI run; 256 bits). doc/tapram_array_layout.png is drawn from the GDS by `make plot`.
 
-The active figure includes 26.7 uW of the synthesized sequencer. The sleep figure is one 16-row pass (121.0 pJ, 16 refresh pulses counted) and one header turn-on (9.1 pJ) every 15 us, plus 2.84 uW of gated power, of which the sequencer's clocking is 2.64 uW. The sleep power at the other corners (`make sleep-corners`, schematic, before the core was extracted) is in the design note "Sleep power at every corner", and the ff_hot figure, 25.3 uW, is in signoff/pending.
+The active figure includes 26.8 uW of the synthesized sequencer. The sleep figure is one 16-row pass (121.0 pJ, 16 refresh pulses counted) and one header turn-on (9.0 pJ) every 15 us, plus 2.87 uW of gated power, of which the sequencer's clocking is 2.66 uW. The sleep power at the other corners (`make sleep-corners`, schematic, before the core was extracted) is in the design note "Sleep power at every corner", and the ff_hot figure, 25.3 uW, is in signoff/pending.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -93,22 +93,22 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 - The retention bench writes a 1 and a 0 through the real write path at 1.62 V and gates vvdd through the header between reads, which come every 11 us to 55 us, each with the header turned on for it.
 - The margin bench writes both cells and the replica pairs through the real write path, reads the 1 beside a neighbour column writing a 0, and bisects vref to 10 mV for each value.
 - In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (design note "Whole-macro decks far over their CPU budget").
-- Every deck uses the KLU solver, and ngspice runs in its HSPICE mode (`set ngbehavior=hs`), which loads the kit's binned transistor models several times faster with the same figures. The access, wake, pattern and power decks also set reltol 3e-3, vntol 0.1 mV, abstol 0.1 nA and device bypass, which moved read access at tt from 1.577 to 1.600 ns. The margin and retention decks set vntol 0.1 mV and keep bypass off (design note "Whole-macro decks far over their CPU budget").
+- Every deck uses the KLU solver, and ngspice runs in its HSPICE mode (`set ngbehavior=hs`), which loads the kit's binned transistor models several times faster with the same figures. The access, wake, pattern and power decks also set reltol 3e-3, vntol 0.1 mV, abstol 0.1 nA and device bypass, which moved read access at tt from 1.577 ns (CI run of commit aba2573) to 1.605 ns (CI run of commit 9a257b4). The margin and retention decks set vntol 0.1 mV and keep bypass off (design note "Whole-macro decks far over their CPU budget").
 
 ## Bench CPU
 
-Single-thread ngspice analysis time of each bench at tt, from the logs of the CI run of commit aba2573 on this 8-core machine, with eight runs at once, which about doubles each run against a run alone (access at tt: 711 s here, 338 s alone in the design note "Drawn core"). Margin, retention and replica are not run at tt in CI; their tt figures come from `signoff sim signoff/tapram.toml BENCH --corner tt --samples 0` on the same tree, three at once (replica: see its row). Every bench simulates the extracted core.
+Single-thread ngspice analysis time of each bench, from the logs of the CI run of commit 9a257b4 on this 8-core machine. Eight runs were at once for most of that run, which about doubles each run against a run alone (design note "Whole-macro decks far over their CPU budget"). The whole-macro benches are given at tt; margin, retention and replica run only at the corners of their rows, so their lines name the run taken. Every bench simulates the extracted core.
 
 | Bench | Simulated | CPU | Iterations | Time points |
 |---|---|---|---|---|
-| access | 0.85 us, 16 cycles | 711 s | 23,757 | 5,922 |
-| wake | 2.2 us, 43 cycles | 868 s | 35,031 | 7,627 |
-| pattern | 10.95 us, 218 cycles | 3,282 s | 167,531 | 36,429 |
-| header | 0.3 us | 141 s | 4,671 | 1,528 |
-| active_power | 1.95 us, 38 cycles | 1,693 s | 51,973 | 9,695 |
-| sleep_power | 4.25 us, 84 cycles | 2,758 s | 89,795 | 18,920 |
-| margin, one sample | a write, then reads and vref bisections | 143 s (the 1 needed no bisection at tt) | 10,370 | 2,288 |
-| retention, one sample | 55 us | 262 s | 17,737 | 3,657 |
-| replica | four write pulses | 210 s, ngspice's user and system time for the deck of that run, rerun beside the CI run (the deck prints no analysis time) | | |
+| access, tt | 0.85 us, 16 cycles | 176 s | 14,815 | 3,592 |
+| wake, tt | 2.2 us, 43 cycles | 384 s | 32,855 | 7,574 |
+| pattern, tt | 10.95 us, 218 cycles | 1,496 s | 159,393 | 36,557 |
+| header, tt | 0.3 us | 70 s | 4,671 | 1,528 |
+| active_power, tt | 1.95 us, 38 cycles | 678 s | 44,523 | 9,682 |
+| sleep_power, tt | 4.25 us, 84 cycles | 1,260 s | 83,332 | 18,883 |
+| margin, ss_cold sample 1 | a write, then reads and vref bisections, in two analyses | 142 s (120 to 268 s over the 30 samples) | 12,984 | 2,879 |
+| retention, ff_hot at 1.62 V, sample 1 | 55 us, five reads | 100 s (88 to 106 s over the 10 samples) | 8,994 | 1,771 |
+| replica, ss_cold | four write pulses | about 50 s of wall time, from the times of the files in its run folder (the deck prints no analysis time) | | |
 
-The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 807.3 CPU-minutes, tapram_array 28.0, total 835.3 CPU-minutes, in about 124 minutes of wall time on 8 cores (113 of them for tapram). That is over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at, and stands in signoff/pending with its three attempts (design note "Whole-macro decks far over their CPU budget"). Of it, the 30 margin samples took 137.6 minutes of analysis and the five pattern runs 272 minutes.
+The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 336.5 CPU-minutes, tapram_array 10.2, total 346.7 CPU-minutes. The whole CI run took 52.4 minutes of wall time on 8 cores (04:20 to 05:12 UTC), of which the spec check of tapram took 47.1. Of the 336.5 minutes, 310.7 are ngspice analysis: the five pattern runs 125.4 and the 30 margin samples 87.6. That is still over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at; at this CPU total a 2-core machine would need about 173 minutes, over the 120-minute limit of a CI run. It stands in signoff/pending with its attempts (design note "Whole-macro decks far over their CPU budget").

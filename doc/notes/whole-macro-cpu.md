@@ -105,4 +105,6 @@ Single runs at tt with these settings (`signoff sim`, up to eight runs at once):
 | sleep_power | 89,795 | 83,332 | p_sleep_uw 11.529 |
 | pattern | 167,531 | 159,393 | bit_errors 0, 768 bits |
 
-No corner, sample, row or check went. The sign-off total after this cut is in the README's CPU table, from the CI run that it names.
+No corner, sample, row or check went.
+
+The clean-clone CI run of commit 9a257b4 then finished in 52.4 minutes of wall time on 8 cores, with a sign-off CPU of 346.7 minutes (tapram 336.5, tapram_array 10.2), against 835.3 minutes and 124 minutes of wall time for commit aba2573. Its access deck at tt took 14,815 iterations and gave 1.6051 ns, beside the 14,841 and 1.5998 ns of the single run in the table above; the cause of that 0.3 % difference was not looked into. Every row gave the same verdict as in the run of commit aba2573. The total is still over the budget of 200 CPU-minutes: the five pattern runs took 125.4 minutes of analysis and the 30 margin samples 87.6, and at this total a 2-core machine would need about 173 minutes. The README's CPU table gives each bench from that run.
