@@ -7,9 +7,7 @@ tapram sleep power: a 16-row entry pass, gated cycles and a wake, synthesized se
 .include $ROOT/bench/include/sequencer_shadow.spice
 .include $ROOT/spice/tapram.spice
 
-* A long functional run: looser tolerances and device bypass. On the access deck at tt (extracted
-* core) they take the iterations from 23,757 to 14,841 and move read access from 1.577 to 1.600 ns.
-.options reltol=3e-3 bypass=1 vntol=1e-4 abstol=1e-10
+.include $ROOT/bench/include/whole_macro_options.spice
 
 * MACRO
 xmacro clk sleep_n addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 we re vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 ready pgood vdd vss tapram_macro
