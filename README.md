@@ -23,7 +23,7 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 9a257b4, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer.
+Every figure below comes from `.ci/run` on a clean clone of commit 9a257b4, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer. The CI run of commit 0682999, which only moves the whole-macro tolerances into one shared include, gave the same value in every row and corner (its values.csv of both configurations was compared line by line).
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -111,4 +111,4 @@ Single-thread ngspice analysis time of each bench, from the logs of the CI run o
 | retention, ff_hot at 1.62 V, sample 1 | 55 us, five reads | 100 s (88 to 106 s over the 10 samples) | 8,994 | 1,771 |
 | replica, ss_cold | four write pulses | about 50 s of wall time, from the times of the files in its run folder (the deck prints no analysis time) | | |
 
-The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 336.5 CPU-minutes, tapram_array 10.2, total 346.7 CPU-minutes. The whole CI run took 52.4 minutes of wall time on 8 cores (04:20 to 05:12 UTC), of which the spec check of tapram took 47.1. Of the 336.5 minutes, 310.7 are ngspice analysis: the five pattern runs 125.4 and the 30 margin samples 87.6. That is still over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at; at this CPU total a 2-core machine would need about 173 minutes, over the 120-minute limit of a CI run. It stands in signoff/pending with its attempts (design note "Whole-macro decks far over their CPU budget").
+The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 336.5 CPU-minutes, tapram_array 10.2, total 346.7 CPU-minutes. The whole CI run took 52.4 minutes of wall time on 8 cores (04:20 to 05:12 UTC), of which the spec check of tapram took 47.1. Of the 336.5 minutes, 310.7 are ngspice analysis: the five pattern runs 125.4 and the 30 margin samples 87.6. That is still over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at; at this CPU total a 2-core machine would need about 173 minutes, over the 120-minute limit of a CI run. It stands in signoff/pending with its attempts (design note "Whole-macro decks far over their CPU budget"). The CI run of commit 0682999 took the same iterations in every deck listed above and printed 381.4 CPU-minutes (tapram 367.5, tapram_array 13.9) in 58.6 minutes of wall time; the analysis times of the same decks differed by up to 24 %, which is the load of the machine, not the decks.
