@@ -23,7 +23,7 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 9a257b4, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer. The CI run of commit 0682999, which only moves the whole-macro tolerances into one shared include, gave the same value in every row and corner (its values.csv of both configurations was compared line by line).
+Every figure below comes from `.ci/run` on a clean clone of commit 9a257b4, unless the row says otherwise. In signoff/tapram.toml (which ended SIGNOFF OPEN: every failed item is a row in signoff/pending) every bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer. The CI run of commit 0682999, which only moves the whole-macro tolerances into one shared include, gave the same value in every row, corner and sample (each line of the values table of both configurations was checked against the figures read from the run of commit 9a257b4).
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
