@@ -7,22 +7,24 @@ BUILD    := build
 # The pattern bench runs a shortened refresh period so that a timed pass falls inside its first 2 us sleep.
 SHORT_REFRESH := 64
 
-.PHONY: all rtl synth stimuli tables sizing crossings test sleep-corners clean
+.PHONY: all rtl synth stimuli tables sizing crossings test sleep-corners model-records clean
 
 all: rtl synth stimuli layout
 
 # RTL FOR D_COSIM
 rtl: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_short_period.vvp
 
-$(BUILD)/sequencer.vvp: rtl/sequencer.sv Makefile
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer.REFRESH_CYCLES=300 -s tapram_sequencer \
-	  -o $@ $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+COSIM := bench/include/sequencer_cosim.sv rtl/sequencer.sv
 
-$(BUILD)/sequencer_short_period.vvp: rtl/sequencer.sv Makefile
+$(BUILD)/sequencer.vvp: $(COSIM) Makefile
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer.REFRESH_CYCLES=$(SHORT_REFRESH) -s tapram_sequencer \
-	  -o $@ $< $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer_cosim.REFRESH_CYCLES=300 -s tapram_sequencer_cosim \
+	  -o $@ $(COSIM) $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
+
+$(BUILD)/sequencer_short_period.vvp: $(COSIM) Makefile
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -P tapram_sequencer_cosim.REFRESH_CYCLES=$(SHORT_REFRESH) -s tapram_sequencer_cosim \
+	  -o $@ $(COSIM) $(KIT)/verilog/primitives.v $(KIT)/verilog/sky130_fd_sc_hd.v
 
 # SYNTHESIS TO KIT CELLS
 synth: $(BUILD)/sequencer_gates.spice
@@ -83,6 +85,28 @@ JOBS    ?= 3
 
 sleep-corners: all
 	signoff sim signoff/tapram.toml sleep_power --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/sleep_corners
+
+# DATASHEET PLOTS
+# From the values of a signoff run of both configurations (set DATASHEET_RUN to another build
+# folder), the header bench at tt and ss_cold, and the model's droop records.
+DATASHEET_RUN ?= $(BUILD)
+HEADER_RUNS   := $(BUILD)/signoff/datasheet/spec/header
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PYTHON) -m tapram.plots access $(DATASHEET_RUN)/signoff/tapram/spec/values.csv $(DATASHEET_RUN)/signoff/tapram_array/spec/values.csv \
+	  --label "core extracted, other blocks schematic" --label "core and dout kit cells extracted" --png doc/access_vs_corner.png
+	signoff sim signoff/tapram.toml header --corner tt,ss_cold -j 1 --out $(BUILD)/signoff/datasheet
+	$(PYTHON) -m tapram.plots header $(HEADER_RUNS)/tt $(HEADER_RUNS)/ss_cold --png doc/header_startup.png
+	$(MAKE) model-records
+	$(PYTHON) -m tapram.plots droop $(BUILD)/model --png doc/droop_vs_time.png
+
+# MODEL RECORDS
+# Outside CI: the model fitted at tt by its own bench gives the storage droop at 0, 25 and 70 C,
+# retention from 0 to 70 C and a 200 us sleep with its timed passes, into build/model/.
+model-records: all
+	signoff sim signoff/tapram.toml model --corner tt --out $(BUILD)/signoff/model_records
+	$(PYTHON) -m tapram.model_records $(BUILD)/signoff/model_records/spec/model/tt/model_parameters.txt $(BUILD)/model
 
 clean:
 	rm -rf $(BUILD)

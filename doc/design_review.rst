@@ -31,12 +31,12 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
      - Refresh followed user activity, not row age, so rows could reach 50 us with ready high.
      - serious
      - The timer runs in every mode and restarts at each pass. A pass is due at expiry and after every wake, uses idle cycles while awake and runs at sleep entry before gating.
-     - In part by the project row ``refresh_row_age``, whose testbench holds one-cycle wakes every 298 cycles and one access every 63 cycles. The cases with a wake in each row of a pass and random gaps wait for the logic bench (pending).
+     - Project row ``refresh_row_age``, whose testbench holds one-cycle wakes every 298 cycles and one access every 63 cycles. Row logic_bench, whose seeded host drives the macro model with random sleep lengths, wakes into timed passes, bursts of short wakes and random access mixes, and holds the age of every row to 340 cycles.
    * - DR5
      - An access sampled with sleep_n low met the word-line clamps and was half written.
      - serious
      - The access sampled with sleep_n low completes. iso rises at the edge after its write pulse and the header turns off one cycle later.
-     - pattern bench drops sleep_n on the sixteenth swap of each pattern and reads that row after the wake, at every corner.
+     - pattern bench drops sleep_n on the sixteenth swap of each pattern and reads that row after the wake, at every corner. Row logic_bench makes every sleep entry a swap and checks, against the macro model, that dout holds its old word through the sleep and until the next read.
    * - DR6
      - Clocking a 9-bit timer and the FSM in sleep cost about 13 uW against a 15 uW sleep budget.
      - serious
@@ -65,8 +65,8 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
    * - DR11
      - With sleep_n high from power-up, a random ready flop could be 1 while the header is off.
      - minor
-     - ready is the AND of its flop and the sampled pgood. The power-up wake clears every state register.
-     - In the RTL. The seeded power-up cases of the logic bench are not built yet (pending).
+     - ready is the AND of its flop and the sampled pgood. The power-up wake clears every state register. Since RV11 and RV12, ready is taken from the sampled pgood, the sampled sleep_n and the state, and the wake loads every register but the refresh row.
+     - Row logic_bench, whose reset test starts the RTL and the netlist from named power-up states with sleep_n high from power-up (see RV11).
    * - DR12
      - Bottom-up, active power is about 160 uW and access about 10.8 ns at ss_cold.
      - minor
@@ -80,7 +80,7 @@ The plan was reviewed before design by reviewers who had no part in it and saw o
    * - R2-2
      - Repeated short sleeps restarted the refresh at row 0, so rows 13 to 15 were never refreshed and reached about 25 us with ready high.
      - serious
-     - A pass covers 16 rows from the row after the last one refreshed, wrapping round. The wake does not clear that counter, except the first wake after power-up.
+     - A pass covers 16 rows from the row after the last one refreshed, wrapping round. The wake does not clear that counter. As first built the first wake after power-up cleared it; since RV12 no wake does.
      - Project row ``refresh_row_age`` (bench ``refresh``, the sequencer in Icarus): the oldest row must stay within 340 cycles under repeated short sleeps, one-cycle wakes and sparse accesses.
 
 Review of the first cut
@@ -152,6 +152,26 @@ The first cut, with every block at transistor level and the array not yet drawn,
      - serious
      - An 11.4 fF kit MIM capacitor on the replica bitline at the detector, so the strobe comes when a data 1 has fallen about 40 % further.
      - Row read_margin, extracted: 165.8 mV at mean less 3 sigma over 30 samples at ss_cold, lowest sample 160.5 mV (``signoff sim``, design note "Strobe too early for a weak data 1"), and 164.4 mV in the clean-clone CI run of commit aba2573, with the bisection at 10 mV (lowest sample 157.0 mV); 164.3 mV in the CI run of commit 9a257b4 (lowest sample 157.0 mV).
+   * - RV10
+     - The ripple timer's stages were cleared by ``timer_clear``, a flop on gclk that released right after the rising edge, while each stage's clock came through the stages before it. OpenSTA on the synthesized netlist, with clk at 50 ns, a generated clock a stage, propagated clocks and a 5 % derate, gave removal slack on the stages' RESET_B of -1.37 ns at ff_n40C_1v95 and about -4.9 ns at both ss corners. The check is false in silicon, because count[0] still holds the clear at that edge, but no clock tree can balance latency that the ripple flops make.
+     - serious
+     - The clear is registered again on the falling edge of gclk (``timer_clear_late``), which alone clears every stage, so it releases half a cycle after the rising edge. Each stage after the first is clocked through a kit clkinv_1 in the RTL, and the flow puts the stage's generated clock on that inverter's output.
+     - Rows flow_hold_slow and flow_hold_fast (bench ``flow``, routed sequencer). The stages' removal slack is now 22.8 ns at ff_n40C_1v95, and the worst hold slack is 0.79 ns at slow and 0.25 ns at fast, on the toggle paths of the stages (design note "Ripple timer clear against its own stage clocks").
+   * - RV11
+     - At power-up with the state in SLEEP, ``timer_clear``, ``pgood_q`` and ``ready_q`` at 1 and ``hdr_q`` at 0, the clock gate never opened and the clear held the timer at 0, so nothing changed. In the RTL, ready stayed 1 with hdr_en and pgood at 0 for as long as sleep_n stayed low, and a host that trusted it would lose its first write.
+     - serious
+     - ready is the AND of ``pgood_q``, ``sleep_n_q`` (the one flop clocked in sleep) and the state (WAKE or AWAKE), and the ready flop is gone. Either clear flop, while set, opens the clock gate. WAKE and POWERUP hold the header on, so no power-up state waits for pgood with the header off.
+     - Row logic_bench, whose reset test runs the documented wake, 1,500 cycles with sleep_n low and 200 cycles with sleep_n high from 14 named power-up states (among them ``stuck_clear``, the state above), on the RTL and the netlist. ready is never high while pgood or hdr_en is low, and the long sleep holds at least two full timed passes. A copy of the first cut, started in the same state with its ready flop set, gave 6,008 ready violations in that sleep on the RTL and on the netlist (design note "Sequencer stuck at power-up with ready high").
+   * - RV12
+     - Yosys turned ``alive``, a set-only flop with no initial value, into a constant 1 (the synthesis log says so), so RTL and netlist disagreed. The refresh testbench on the synthesized netlist gave 4,798 cycles with row unknown, and the RTL passed only because an unknown ``if`` took its else branch.
+     - minor
+     - ``alive`` is gone. The refresh row has no reset and is kept through every wake, the first one too, because a pass of 16 rows may start at any row. Every other flop is loaded by the wake or within 1.5 cycles of it. Testbenches start every flop from a named power-up state, the same one in the RTL and in the netlist, instead of X. The whole-macro benches run the sequencer through ``bench/include/sequencer_cosim.sv``, which starts the refresh row at row 0.
+     - Row logic_reset: from every named state, after the documented wake, no output is X, and after a second wake every output equals that of the RTL run from the first state (the row on user accesses alone), on the RTL and on the netlist. The refresh testbench on the netlist gives 304 cycles, as on the RTL (design note "Refresh row unknown in the synthesized sequencer").
+   * - RV13
+     - The count stood at 0 for two edges after a pass started, so with expiry at REFRESH_CYCLES - 1 the timed passes came 301 cycles (15.05 us) apart.
+     - minor
+     - Expiry at REFRESH_CYCLES - 2, a period of exactly 300 cycles, and 64 in the pattern bench.
+     - Row logic_bench: in the reset test's long sleep the timed passes must come exactly one period apart. ``tests/test_sequencer.py`` measures 300 and 64 cycles. A copy of the first cut gave 301.
 
 Results so far
 --------------
@@ -166,4 +186,25 @@ Unless named otherwise, from the clean-clone CI run of commit 9a257b4 at all fiv
 - DR9: a data 1 was 151 mV or more below vref at the strobe in every one of the 30 samples at ss_cold (margin bench).
 - DR10: wake-up is 151.7 ns at tt and 204.1 ns at ss_cold, the worst of the five corners.
 - R2-1: with rep_x the replica storage node ends 10.7 mV below a freshly written 1 after each of four pulses (``bench/replica.sp``, ss_cold). With rep_x held low it ended 288 mV above it, in an earlier run of the same deck on the schematic, and the planted fault replica_one_over_one fails the row in CI.
-- R2-2: in ``tests/rtl/refresh_tb.sv`` the oldest row reaches 305 cycles under repeated short sleeps, one-cycle wakes and sparse accesses. Clearing the refresh row at every wake, as the plan first did, gives 2,801 cycles.
+- R2-2: in ``tests/rtl/refresh_tb.sv`` the oldest row reaches 304 cycles under repeated short sleeps, one-cycle wakes and sparse accesses, from 14 named power-up states (``signoff sim signoff/tapram.toml refresh --corner tt`` on the working tree over commit fdc5f6f, RTL in Icarus; 305 cycles in the CI run of commit 9a257b4, with the timer's period at 301 cycles). Clearing the refresh row at every wake, as the plan first did, gives 2,801 cycles, and the planted fault refresh_row_cleared_at_wake does the same on the netlist (2,803 cycles) and fails row logic_bench.
+- RV10 to RV13, from ``signoff sim signoff/tapram.toml logic`` and ``signoff sim signoff/tapram.toml flow`` on the working tree over commit fdc5f6f (RTL and synthesized netlist in Icarus, the macro model for the scoreboard, and the routed sequencer in OpenSTA).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Value
+     * - Scoreboard runs, cycles, wakes, reads checked
+       - 14, 380,281, 5,323, 12,804
+     * - Read, dout-hold, row-age and ready misses
+       - 0, 0, 0, 0
+     * - Oldest row, model scoreboard
+       - 316 cycles (at most 340)
+     * - Reset runs, unknown outputs, outputs that depend on the power-up state
+       - 84, 0, 0
+     * - Route DRC violations
+       - 0
+     * - Setup and hold slack, slow (ss_n40C_1v60 and ss_100C_1v60)
+       - 22.03 ns, 0.79 ns
+     * - Setup and hold slack, fast (ff_n40C_1v95 and ff_100C_1v95)
+       - 24.15 ns, 0.25 ns

@@ -21,7 +21,8 @@ PGOOD_DELAYS_NS = (10, 70)
 def compiled(period, folder):
     binary = Path(folder) / f"replay_{period}.vvp"
     subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-P", f"replay_tb.PERIOD={period}",
-                    "-s", "replay_tb", "-o", str(binary), str(ROOT / "tests/rtl/replay_tb.sv"), str(ROOT / "rtl/sequencer.sv"),
+                    "-s", "replay_tb", "-o", str(binary), str(ROOT / "tests/rtl/replay_tb.sv"),
+                    str(ROOT / "bench/include/sequencer_cosim.sv"), str(ROOT / "rtl/sequencer.sv"),
                     str(KIT / "primitives.v"), str(KIT / "sky130_fd_sc_hd.v")], check=True, capture_output=True, text=True)
     return binary
 

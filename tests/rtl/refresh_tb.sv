@@ -16,7 +16,18 @@ module refresh_tb;
   logic tog, act, wsel, uread, hdr_en, iso, ready;
   logic [15:0] din_q;
 
+`ifdef GATES
+  // The power-up loader forces the netlist's flop pins, and Icarus joins a pin with the net of its
+  // port, so the netlist's inputs are driven through copies to keep the testbench's own unforced.
+  wire clk_in = clk, sleep_n_in = sleep_n, we_in = we, re_in = re, pgood_in = pgood;
+  wire [3:0] addr_in = addr;
+  wire [15:0] din_in = din;
+
+  tapram_sequencer dut (.clk(clk_in), .sleep_n(sleep_n_in), .addr(addr_in), .din(din_in), .we(we_in), .re(re_in),
+                        .pgood(pgood_in), .*);
+`else
   tapram_sequencer #(.REFRESH_CYCLES(PERIOD)) dut (.*);
+`endif
 
   always #25 clk = ~clk;
 

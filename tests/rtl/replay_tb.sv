@@ -15,7 +15,7 @@ module replay_tb;
   logic tog, act, wsel, uread, hdr_en, iso, ready;
   logic [15:0] din_q;
 
-  tapram_sequencer #(.REFRESH_CYCLES(PERIOD)) dut (.*);
+  tapram_sequencer_cosim #(.REFRESH_CYCLES(PERIOD)) dut (.*);  // as the benches run it
 
   // PROGRAM
   // One word a cycle: sleep_n, addr[3:0], din[15:0], we, re
@@ -49,7 +49,7 @@ module replay_tb;
     ready_before = ready;
     #1;
     $display("edge %0d ready %b hdr_en %b iso %b act %b row %0d wsel %b uread %b pgood %b state %0d",
-             edge_index, ready_before, hdr_en, iso, act, row, wsel, uread, pgood, dut.state);
+             edge_index, ready_before, hdr_en, iso, act, row, wsel, uread, pgood, dut.sequencer.state);
     edge_index++;
   end
 

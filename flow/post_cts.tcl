@@ -1,0 +1,9 @@
+# The stock step skips its own repair, because SDC_FILE is unset by now and the port delays
+# must be taken against the built tree.
+set ::clock_tree_built 1
+source $::env(TAPRAM_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

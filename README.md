@@ -51,14 +51,14 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Rows that ar
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `python3 -m pip install -r requirements.txt && make all` | installs the Python packages, compiles the sequencer for the benches, synthesizes it to kit cells, writes the bench stimuli and draws the core into build/layout/tapram_array.gds |
 | `signoff run signoff/tapram.toml` | runs every bench of the macro at its corners, on the extracted core, and judges every row |
 | `signoff run signoff/tapram_array.toml` | DRC, LVS and extraction of the drawn core, and the read access row with the core extracted |
-| `make test` | runs the pytest tests of the measurement, power and table code |
+| `make test` | runs the pytest tests of the measurement, power, table, model, logic, flow and datasheet code |
 
 While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one bench at one corner. Outside CI:
 
@@ -69,6 +69,8 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 | `make crossings` | each block's shortest deck at the crossings of the specification's ranges (design note "Blocks at the crossings of the specified ranges") |
 | `make sleep-corners` | the sleep_power bench at every corner |
 | `make tables`, `make sizing` | the gm/ID and delay tables, and the sizes that the SPICE comments cite |
+| `make model-records` | the fitted model's records too long for CI: storage-node droop at 0, 25 and 70 C, retention from 0 to 70 C and a long sleep and wake, into build/model/ |
+| `make datasheet-plots` | remakes the datasheet's plots from a signoff run (`DATASHEET_RUN=` its build folder), the header bench and the model's records |
 
 ## Layout of the repository
 
@@ -76,13 +78,13 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 |---|---|
 | spice/ | one block a file, and the top netlist tapram.spice |
 | layout/ | tapram_array.py, the gdstk script that draws the core; plot.py; the bitline load deck |
-| rtl/ | sequencer.sv |
-| bench/ | ngspice decks, one a bench, with shared parts in bench/include/ and block decks in bench/blocks/ |
-| tapram/ | measurement, stimuli, crossings, tables and sizing in Python |
-| flow/ | the synthesis script of the sequencer |
+| rtl/ | sequencer.sv, and the real-number model: tapram_core_model.sv (the analog core) and tapram_macro_model.sv (the macro's pins, with the sequencer) |
+| bench/ | ngspice decks, one a bench, with shared parts in bench/include/, block decks in bench/blocks/ and the model's Icarus testbenches in bench/model/ |
+| tapram/ | measurement, stimuli, crossings, tables, sizing, the model's fit, the command benches, the datasheet's tables, area estimate and plots, in Python |
+| flow/ | the synthesis script of the sequencer, and its OpenROAD flow: config.mk, constraint.sdc, post_cts.tcl, sta.tcl and run.py |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| tests/ | pytest tests, tests/rtl/ for the sequencer's testbenches, tests/faults/ for the planted faults |
-| doc/ | block interfaces, design review, design notes, the layout plot |
+| tests/ | pytest tests, tests/rtl/ for the sequencer's and the logic bench's testbenches, tests/cases/ for the project's own test inputs, tests/faults/ for the planted faults |
+| doc/ | the datasheet, block interfaces, the model, design review, design notes, and the plots |
 
 ## How the benches run
 
@@ -93,6 +95,9 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 - The retention bench writes a 1 and a 0 through the real write path at 1.62 V and gates vvdd through the header between reads, which come every 11 us to 55 us, each with the header turned on for it.
 - The margin bench writes both cells and the replica pairs through the real write path, reads the 1 beside a neighbour column writing a 0, and bisects vref to 10 mV for each value.
 - In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (design note "Whole-macro decks far over their CPU budget").
+- The model bench fits the real-number model at each corner from three decks of its own on the extracted array (bitline loads, a read path cut from the access deck's circuit, and one extracted cell for read current, storage capacitance and leakage at 0, 25 and 70 C), runs the model in Icarus, and compares its read access with the read path deck's (doc/model.md).
+- The logic bench runs the sequencer's RTL around the macro model with a seeded host and a scoreboard (a plain memory, every row's age, dout through every sleep, ready), and the reset test on the RTL and the synthesized netlist from named power-up states. The whole-macro benches start the sequencer's refresh row at row 0 through bench/include/sequencer_cosim.sv, because that flop has no reset.
+- The flow bench runs the stock OpenROAD flow on the sequencer (sky130hd, CORNERS slow and fast, 2 threads) and times the routed result in OpenSTA one Liberty corner at a time, with a 5 % derate.
 - Every deck uses the KLU solver, and ngspice runs in its HSPICE mode (`set ngbehavior=hs`), which loads the kit's binned transistor models several times faster with the same figures. The access, wake, pattern and power decks also set reltol 3e-3, vntol 0.1 mV, abstol 0.1 nA and device bypass, which moved read access at tt from 1.577 ns (CI run of commit aba2573) to 1.605 ns (CI run of commit 9a257b4). The margin and retention decks set vntol 0.1 mV and keep bypass off (design note "Whole-macro decks far over their CPU budget").
 
 ## Bench CPU

@@ -1,0 +1,315 @@
+# tapram datasheet
+
+tapram is a 256-bit (16 words of 16 bits) three-transistor gain-cell eDRAM hard macro on SKY130 at 1.8 V. It is built as the tap buffer of a channel-folded FIR filter, one word a channel, and is clocked at 20 MHz with one access a cycle. Between bursts its periphery is power-gated, and an always-on sequencer keeps the data refreshed.
+
+Every figure in this datasheet names the run that made it. Unless a line says otherwise, it comes from the clean-clone CI run of commit 0682999 (`signoff run` on both configurations). In that run every bench of the macro simulates the drawn core from its extraction (capacitance with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's own table calls these figures "schematic" because its configuration of kind models names no layout for the other blocks. This datasheet calls them "extracted core, other blocks schematic".
+
+## Operation
+
+### Cell and array
+
+- The cell holds its bit as charge on the gate of a storage device (nfet_01v8, 0.84 x 0.6 um). A long-L write device (0.42 x 0.5 um) joins the storage node to the write bitline (WBL) while the write word line (WWL) is high. A read-select device joins the storage device to the read bitline (RBL) while the read word line (RWL) is high.
+- The RBLs are precharged high. A stored 1 turns the storage device on and discharges its RBL, and a StrongARM latch in each column compares the RBL with vref.
+- A written 1 reaches only the word-line level less the write device's threshold, about 0.75 V at ss_cold and 1.0 V at ff_hot, and leaks away afterwards. The data must therefore be refreshed (see "Refresh" below).
+- The core is 16 x 16 cells, a replica pair in every row, a dummy ring and a precharge row.
+
+### Cycle
+
+Each 50 ns cycle has a read phase while clk is high and a write phase while clk is low. Every access is a read followed by a write of the same row, so every access refreshes its row:
+
+- a read writes the sensed data back;
+- a write or a swap writes din.
+
+A swap returns the old word on dout and stores din in the same cycle, which is the FIR's access.
+
+### Replica strobe
+
+The sense strobe is not a delay. Each row carries two replica cells on one replica bitline, and the row's own WWL writes them with a 1 (written from a 0 each time) on every access to the row. They therefore have the data cells' write level, age, leakage, process, supply and temperature. The strobe fires all 16 latches when the replica bitline crosses the detector's threshold. The read word line opens only after a dummy decode row has shown that the new address has decoded, so the previous row is never selected.
+
+### Power gating
+
+The periphery (decoder, word-line drivers, timing, columns) runs from vvdd, a rail behind a four-segment PMOS header with staged turn-on. The header raises pgood when its last segment is on and vvdd is above about 80 % of vdd. In sleep the header is off, a discharge device holds vvdd at vss, clamps hold every word line at vss, and the always-on last stages hold every WBL at vdd. The sequencer (kit cells, synthesized), the header control, the word-line clamps, the WBL last stages and the dout latches and buffers stay on vdd.
+
+### Refresh
+
+- A 300-cycle (15 us) timer runs in every mode and restarts at the start of each refresh pass. A pass reads and writes back all 16 rows, one a cycle, starting from the row after the last one refreshed.
+- A pass is due when the timer expires and after every wake.
+- Awake, a due pass uses the cycles without an access. The host's own accesses refresh their rows meanwhile.
+- Asleep, the sequencer turns the header on, waits for pgood, runs the 16 rows and gates the periphery again.
+- A wake abandons a pass under way, and the awake rule completes the new one.
+
+Under repeated short sleeps, one-cycle wakes and sparse accesses the oldest row stayed within 305 cycles (project row `refresh_row_age`, sequencer RTL in Icarus), against the 20 us retention row.
+
+## Pins
+
+Every pin is in the always-on domain except vref, which feeds the gated columns.
+
+| Pin | Direction | Width | Domain | Meaning |
+|---|---|---|---|---|
+| clk | in | 1 | vdd | 20 MHz, 50 % duty. Inputs are sampled on its rising edge |
+| sleep_n | in | 1 | vdd | Synchronous sleep request, active low. Sampled low, the access of that edge completes and the macro sleeps |
+| addr | in | 4 | vdd | Word of the access |
+| din | in | 16 | vdd | Write data |
+| we | in | 1 | vdd | Write din in this cycle's write phase |
+| re | in | 1 | vdd | Return the word on dout. re and we together are a swap, neither is an idle cycle |
+| dout | out | 16 | vdd | Data of the last read or swap. Held through sleep |
+| ready | out | 1 | vdd | High when an access sampled at the next rising edge will be correct |
+| vref | in | 1 | analog, to the gated columns | Sense reference, vdd - 200 mV |
+| vdd | supply | | | 1.62 to 1.98 V |
+| vss | supply | | | Ground, and every NMOS body |
+
+### Supplies and reference
+
+- vdd is one supply for the whole macro, 1.62 to 1.98 V, over 0 to 70 C. vvdd is internal, and no pin reaches it.
+- vref must be vdd - 200 mV, and must follow vdd. Every corner of the specification was run at exactly that offset (`vref_drop = 0.2`), through a 1 kohm source resistance. No other offset was run.
+- The macro carries its own decoupling on vref, four 25 x 25 um MIM plates (about 5 pF), so 16 strobes move it by under 10 mV. vref draws no DC current.
+- vref must stay up in sleep, because the timed refresh passes use it.
+- dout drives 20 fF in every bench.
+
+## Timing
+
+### Cycle rules
+
+- addr, din, we, re and sleep_n are sampled at the rising edge of clk. In every bench they change 2 ns after a rising edge and are sampled at the next one. Setup and hold of the sequencer's input flops wait for the flow's timing run (rows `flow_setup_*` and `flow_hold_*`).
+- The read word line of the sampled row reaches 50 % about 2 ns after the edge at tt. dout is valid at most 12 ns after it (row `read_access`), within the same cycle. It is safe to take dout at the next rising edge.
+- dout changes only on a read or a swap, and holds its value through writes, idle cycles, refresh and sleep.
+- The write pulse starts at the falling edge of clk and is self-timed (at most 20 ns at ss_cold, at least 8 ns at ff_hot).
+- ready falls at the edge that samples sleep_n low. It rises at the edge that samples pgood high after a wake, and the first access may be sampled at the next edge.
+- After power-up the macro needs one wake before its first access: sleep_n low for two cycles, then high. That wake loads every state register but the refresh row, which has no reset because a pass of 16 rows may start at any row, and ready rises after it as after any wake. Until then ready is low from the first edge that samples sleep_n low, whatever the flops held at power-up.
+- ready does not fall awake. Refresh uses idle cycles only, so an access is never refused.
+
+### Cycle diagram
+
+Swap, read, write and idle, at tt. The inputs of each access are held across the edge that samples it (E0 to E3), and the benches move them on 2 ns after that edge.
+
+```
+edge            E0              E1              E2              E3
+clk     ________/~~~~~~~\_______/~~~~~~~\_______/~~~~~~~\_______/~~~~~~~\_______
+addr      A0     X A1            X A2            X --            X
+re, we    1,1    X 1,0           X 0,1           X 0,0           X
+din       D0     X --            X D2            X --            X
+RWL     _________/~~\____________/~~\____________/~~\___________________________
+WWL     ________________/~~~~\__________/~~~~\__________/~~~~\__________________
+dout    ===========X old M[A0]     X M[A1]         (held)          (held)
+writes                  A0 <- D0        A1 <- M[A1]     A2 <- D2
+access          swap            read            write           idle
+```
+
+- RWL rises about 2 ns after the edge, dout changes about 6 ns after it, and the write pulse starts at the falling edge (25 ns).
+- An idle cycle with a refresh pass due is used for a refresh row, which does not touch dout.
+
+### Sleep entry and wake
+
+```
+edge       S     S+1   ...   S+k   S+k+1          W     ...   P     P+1
+sleep_n ~~~\______________________________________/~~~~~~~~~~~~~~~~~~~~~~~~
+ready   ~~~~\_______________________________________________________/~~~~~~~
+access  <last>< entry pass if due, 16 rows >                         <first>
+iso     _______________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______
+hdr_en  ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______________/~~~~~~~~~~~~~~~~~~~~~
+vvdd    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________/~~~~~~~~~~~~~~~~~~~~~
+pgood   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____________________/~~~~~~~~~~~~~~~
+```
+
+- S samples sleep_n low. ready falls there, and the access sampled at S completes with its write-back.
+- If a pass is due it runs next with the header still on. iso then rises after the last write pulse, and one cycle later the header turns off and vvdd is discharged.
+- W samples sleep_n high. hdr_en rises from the sampled sleep_n at once, and pgood follows after the header's own staging (row `header_startup` gives vvdd's rise, and pgood comes 31.6 to 65.5 ns after hdr_en over the corners, bench header).
+- P is the edge that samples pgood high. iso falls and ready rises there, the clock-low half of that cycle precharges the bitlines, and the first access is sampled at P+1.
+- A wake inside a timed pass abandons it at once. The cycle already started finishes its write-back.
+
+From sleep_n rising to the first correct dout (row `wakeup`) took 151.7 ns at tt and 204.1 ns at ss_cold, of which ready rose after 97.9 ns and 147.9 ns (bench wake). The host should raise sleep_n about 300 ns before the first access it needs, or wait for ready.
+
+## Specification
+
+The tables below are made by the generator from signoff's own values and tables. The Source column says what was simulated. signoff's word for the status is kept, with "pending" added where the row is listed in signoff/pending. The second table of each configuration gives each row's meaning as the limits file words it, and the third every figure that a bench printed at a corner, including figures that no row judges.
+
+<!-- GENERATED: python3 -m tapram.datasheet build/signoff/tapram/spec/values.csv build/signoff/tapram_array/spec/values.csv --figures, from the clean-clone CI run of commit 0682999 -->
+### tapram
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| `read_access` | at most 12 ns | 1.605 | 3.52 | 1.068 | 2.197 | 2.496 | 3.52 at ss_cold | extracted core, other blocks schematic | met |
+| `wakeup` | at most 300 ns | 151.7 | 204.1 | 151 | 152.8 | 203.2 | 204.1 at ss_cold | extracted core, other blocks schematic | met |
+| `retention` | at least 20 us |  |  | 55 (vdd=1.62, 10 samples, all 55) |  |  | 55 at ff_hot | extracted core, other blocks schematic | met |
+| `read_margin` | at least 50 mV |  | 164.3 (mean less 3 sigma, 30 samples) |  |  |  | 164.3 at ss_cold | extracted core, other blocks schematic | met |
+| `pattern_tt` | at most 0 bits | 0 |  |  |  |  | 0 at tt | extracted core, other blocks schematic | met |
+| `pattern` | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 at tt | extracted core, other blocks schematic | met |
+| `pattern_bits` | at least 768 bits | 768 | 768 | 768 | 768 | 768 | 768 at tt | extracted core, other blocks schematic | met |
+| `active_power` | at most 200 uW | 164.9 |  |  |  |  | 164.9 at tt | extracted core, other blocks schematic | met |
+| `sleep_power` | at most 15 uW | 11.53 |  |  |  |  | 11.53 at tt | extracted core, other blocks schematic | met |
+| `header_startup` | at most 300 ns | 9.604 | 13.3 | 7.684 | 12.63 | 10.44 | 13.3 at ss_cold | extracted core, other blocks schematic | met |
+| `model_access` | at most 15 % |  |  |  |  |  |  |  | not measured, pending |
+| `logic_bench` | at most 0 |  |  |  |  |  |  |  | not measured, pending |
+| `logic_reset` | at most 0 |  |  |  |  |  |  |  | not measured, pending |
+| `flow_violations` | at most 0 |  |  |  |  |  |  |  | not measured, pending |
+| `flow_setup_slow` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
+| `flow_hold_slow` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
+| `flow_setup_fast` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
+| `flow_hold_fast` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
+| `retention_stretch` | at least 50 us |  |  | 55 (vdd=1.62, 10 samples, all 55) |  |  | 55 at ff_hot | extracted core, other blocks schematic | met (stretch) |
+| `wakeup_stretch` | at most 150 ns | 151.7 | 204.1 | 151 | 152.8 | 203.2 | 204.1 at ss_cold | extracted core, other blocks schematic | missed (stretch) |
+| `replica_written_from_zero` | at most 20 mV |  | -10.69 |  |  |  | -10.69 at ss_cold | extracted core, other blocks schematic | met |
+| `refresh_row_age` | at most 340 cycles | 305 |  |  |  |  | 305 at tt | sequencer RTL in Icarus | met |
+
+| Row | Meaning |
+|---|---|
+| `read_access` | Read access, 50% read word line to valid dout (array extracted) |
+| `wakeup` | Wake-up, sleep_n rising to first correct read, periphery fully gated |
+| `retention` | Retention of a stored 1 and a stored 0 written at 1.62 V (extracted cell) |
+| `read_margin` | Bitline signal against vref at strobe, less 3-sigma sense offset |
+| `pattern_tt` | Pattern test bit errors at typical alone |
+| `pattern` | Pattern test bit errors: checkerboard, inverse, walking one, each through a 2 us sleep |
+| `pattern_bits` | Bits compared in the pattern test (3 patterns x 16 rows x 16 bits) |
+| `active_power` | Active power at 20 MHz, one access a cycle |
+| `sleep_power` | Sleep power, one refresh pass per 15 us plus gated leakage |
+| `header_startup` | Header start-up, enable to virtual rail within 3% of vdd |
+| `model_access` | Model read access time against transistors |
+| `logic_bench` | Sequencer self-checking bench failures |
+| `logic_reset` | Sequencer outputs unknown after reset, in Icarus |
+| `flow_violations` | Sequencer routed with the stock flow, DRC violations |
+| `flow_setup_slow` | Sequencer setup slack, slow corner, 5% derate |
+| `flow_hold_slow` | Sequencer hold slack, slow corner, 5% derate |
+| `flow_setup_fast` | Sequencer setup slack, fast corner, 5% derate |
+| `flow_hold_fast` | Sequencer hold slack, fast corner, 5% derate |
+| `retention_stretch` | Retention of a stored 1 and a stored 0 written at 1.62 V (extracted cell) (stretch) |
+| `wakeup_stretch` | Wake-up, sleep_n rising to first correct read, periphery fully gated (stretch) |
+| `replica_written_from_zero` | Replica storage node above a freshly written 1 after each write pulse, from a 1.98 V start |
+| `refresh_row_age` | Oldest row under repeated short sleeps, one-cycle wakes and sparse accesses (17 us at 20 MHz) |
+
+| Bench | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| access | `t_access_ns` | 1.605 | 3.52 | 1.068 | 2.197 | 2.496 |
+| active_power | `p_sequencer_active_uw` | 26.78 |  |  |  |  |
+| active_power | `p_active_uw` | 164.9 |  |  |  |  |
+| header | `t_startup_ns` | 9.604 | 13.3 | 7.684 | 12.63 | 10.44 |
+| header | `t_pgood_ns` | 40.58 | 65.54 | 31.56 | 48.27 | 51.8 |
+| header | `i_inrush_ma` | 0.5179 | 0.2847 | 0.8398 | 0.2756 | 0.5474 |
+| pattern | `wwl_at_wbl_rise_mv` | 9.39 | 7.2 | 11.62 | 7.48 | 7.41 |
+| pattern | `timed_passes` | 1 | 1 | 1 | 1 | 1 |
+| pattern | `wakes_in_pass` | 1 | 1 | 1 | 1 | 1 |
+| pattern | `gated_wakes` | 2 | 2 | 2 | 2 | 2 |
+| pattern | `bits_checked` | 768 | 768 | 768 | 768 | 768 |
+| pattern | `bit_errors` | 0 | 0 | 0 | 0 | 0 |
+| replica | `replica_gap_mv` |  | -10.69 |  |  |  |
+| replica | `replica_growth_mv` |  | -0.4146 |  |  |  |
+| sleep_power | `pass_pulses` | 16 |  |  |  |  |
+| sleep_power | `e_pass_pj` | 121 |  |  |  |  |
+| sleep_power | `e_turn_on_pj` | 8.983 |  |  |  |  |
+| sleep_power | `p_gated_uw` | 2.867 |  |  |  |  |
+| sleep_power | `p_sequencer_gated_uw` | 2.659 |  |  |  |  |
+| sleep_power | `p_sleep_uw` | 11.53 |  |  |  |  |
+| wake | `vvdd_gated_mv` | 0.91 | 1.2 | 11.33 | 0.82 | 3.31 |
+| wake | `wbl_gated_drop_mv` | 0 | -0.01 | 0 | -0.01 | 0 |
+| wake | `t_ready_ns` | 97.92 | 147.9 | 97.93 | 97.92 | 147.9 |
+| wake | `t_wake_ns` | 151.7 | 204.1 | 151 | 152.8 | 203.2 |
+
+### tapram_array
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Source | Status |
+|---|---|---|---|---|---|---|---|
+| `read_access` | at most 12 ns | 1.785 | 3.809 | 1.184 | 3.809 at ss_cold | extracted core and kit cells | met |
+
+| Row | Meaning |
+|---|---|
+| `read_access` | Read access, 50% read word line to valid dout, with the core extracted |
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| access | `t_access_ns` | 1.785 | 3.809 | 1.184 |
+<!-- END GENERATED -->
+
+Notes on the rows:
+
+- The tapram_array configuration extracts the kit cells of the dout path (buffer, isolation cell, latch) as well as the core, which adds 0.12 to 0.29 ns to read access against the tapram configuration.
+- `read_margin` is the mean less 3 sigma over 30 mismatch samples at ss_cold. The mean plus 3 sigma was 286.0 mV, and the lowest sample 157.0 mV (margin bench logs of the same run).
+- `retention` holds in every sample to 55 us, the end of the bench, so 55 us is a lower bound, not the retention time.
+- `wakeup_stretch` (at most 150 ns) is missed at every corner, by 1.0 ns at ff_hot and 54.1 ns at ss_cold. It is out of reach with a synchronous sleep_n, because the edge that samples sleep_n, the header's start-up, the edge that samples pgood and one precharge cycle come before the first access. It is printed and gates nothing.
+- The model, logic and flow rows (`model_access`, `logic_bench`, `logic_reset`, `flow_violations` and the four slack rows) have no bench in this run and stand in signoff/pending. They are open.
+- `active_power` and `sleep_power` are specified at tt only, and signoff runs them there alone. The other corners are in "Power" below.
+
+## Power
+
+Power is the current drawn from vdd. vref draws no DC current, and the charge that it gives the columns' sampling capacitors at each strobe is not counted. Every figure includes the synthesized sequencer at transistor level, driven by the same inputs.
+
+| Mode | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source and run |
+|---|---|---|---|---|---|---|
+| Active, 20 MHz, one swap a cycle, random data (uW) | 164.9 | | | | | extracted core, other blocks schematic; CI run of commit 0682999 |
+| of which the sequencer (uW) | 26.8 | | | | | same run |
+| Sleep, one pass and one header turn-on each 15 us plus gated power (uW) | 11.53 | | | | | extracted core, other blocks schematic; CI run of commit 0682999 |
+| Sleep (uW) | 11.13 | 8.32 | 25.26 | 8.34 | 10.26 | schematic with estimated wire loads; `make sleep-corners`, design note "Sleep power at every corner" |
+| Pass energy, 16 rows (pJ) | 121.0 | | | | | CI run of commit 0682999 |
+| Pass energy (pJ) | 115.9 | 89.2 | 164.7 | 88.3 | 96.3 | schematic, `make sleep-corners` |
+| Header turn-on energy (pJ) | 8.98 | | | | | CI run of commit 0682999 |
+| Header turn-on energy (pJ) | 8.8 | 3.9 | 12.6 | 4.6 | 6.8 | schematic, `make sleep-corners` |
+| Gated power, periphery off (uW) | 2.87 | | | | | CI run of commit 0682999 |
+| of which the sequencer's clocking (uW) | 2.66 | | | | | same run |
+| Gated power (uW) | 2.81 | 2.12 | 13.44 | 2.15 | 3.39 | schematic, `make sleep-corners` |
+| of which the sequencer's clocking (uW) | 2.65 | 2.01 | 3.59 | 2.03 | 2.16 | schematic, `make sleep-corners` |
+
+- The gated leakage of the macro without the sequencer is 0.21 uW at tt (CI run) and 9.9 uW at ff_hot (schematic), most of it through the off header.
+- At ff_hot the macro draws 25.3 uW asleep, beyond the 15 uW that the specification gives at tt. The row is a tt row and is met there, and the ff_hot figure stands in signoff/pending.
+- Active power was run at tt alone. The corners of the sleep power come from the schematic before the core was drawn, and have not been run on the extracted core.
+- The sleep figure is composed, not simulated over 15 us: one 16-row pass and one header turn-on every 15 us, plus the gated power measured over 20 gated cycles. Mismatch was not run on either power figure.
+
+## Area
+
+The drawn core (tapram_array) is 44.0 x 55.34 um, 2,434.96 um² (figure `tapram_array.area_um2` of the lvs check in the CI run of commit 0682999). It holds 256 bits with their replica pairs, dummy ring and precharge row, so 9.51 um² a bit. Its layout is shown in doc/tapram_array_layout.png, drawn from the GDS by `make plot`.
+
+![The drawn core, tapram_array, from the GDS of `make layout` (`make plot`)](tapram_array_layout.png)
+
+The periphery is not drawn, so its area is an estimate, made as follows:
+
+- Each hand-written transistor is counted at its width times its length plus one contacted diffusion (0.29 um) on each side, the schematics' own ad = w x 0.29.
+- That footprint is scaled by a layout factor, the ratio of the kit cell area to the same footprint over the synthesized sequencer's cells (kit SPICE netlist and tt Liberty areas), which came to 2.04. The hand-written gates are thus assumed as dense as the kit's cells.
+- The kit cells of the always-on edge (isolation cells, latches and buffers) are counted at their Liberty areas, and the sequencer at its cell area in build/sequencer_gates.stat (Yosys).
+- Every cell area is divided by a placement utilization of 70 %, an assumption for routing and fill, not a measured figure.
+- The MIM plates (mostly the 5 pF vref decoupling) lie in metal 3 and the capacitor layer. They are listed apart, because they can lie above the core (which uses metal 1 and 2 only) or the periphery.
+
+<!-- GENERATED: python3 -m tapram.area --spice spice/*.spice --stat build/sequencer_gates.stat --core-report build/signoff/tapram_array/report.json, from the clean-clone CI run of commit 0682999 -->
+Layout factor 2.04 (kit cell area over transistor footprint, on the sequencer's cells), placement utilization 70%.
+
+| Block | Instances | Hand-written transistors | Cell area (um²) | Placed (um²) | MIM plates (um²) |
+|---|---|---|---|---|---|
+| tapram_header | 1 | 47 | 397 | 567 | 108 |
+| tapram_decoder | 1 | 222 | 307 | 439 | 0 |
+| tapram_wl_driver | 1 | 192 | 315 | 450 | 0 |
+| tapram_timing | 1 | 109 | 226 | 323 | 5 |
+| tapram_column | 16 | 576 | 787 | 1124 | 64 |
+| tapram_vref_decap | 1 | 0 | 0 | 0 | 2500 |
+| tapram_aon | 1 | 102 | 557 | 795 | 0 |
+| sequencer (synthesized) | 1 |  | 1775 | 2536 | 0 |
+| periphery | | | 4364 | 6234 | 2677 |
+
+| Macro | Area (um²) |
+|---|---|
+| drawn core (lvs figure) | 2434.96 |
+| core and placed periphery, MIM plates above them | 8669 |
+| core and placed periphery, MIM plates beside them | 11346 |
+<!-- END GENERATED -->
+
+The macro is therefore estimated at about 8,700 um² with the MIM plates above the core and periphery, and 11,300 um² with them beside it, or 34 to 44 um² a bit. The periphery is about 2.6 times the core. It is an estimate of cell area, not of a drawn floorplan, and may be off by the routing of the 16 word-line pairs and the bitline ends.
+
+## Plots
+
+![Read access at each corner](access_vs_corner.png)
+
+Read access time at each corner against the 12 ns limit, from the access bench in the CI run of commit 0682999: `read_access` of the tapram configuration (extracted core, other blocks schematic) and of the tapram_array configuration (core and dout kit cells extracted, three corners). Made by `python3 -m tapram.plots access` from that run's two values.csv files, the first step of `make datasheet-plots DATASHEET_RUN=` with the run's build folder.
+
+![Header start-up at tt and ss_cold](header_startup.png)
+
+vvdd and pgood against time after hdr_en rises, at tt and ss_cold, from the header bench: `signoff sim signoff/tapram.toml header --corner tt,ss_cold -j 1 --out build/signoff/datasheet` on commit fdc5f6f (spice/ and bench/header.sp as in commit 0682999), extracted core, other blocks schematic. The gated periphery is held idle, without a clock, as in the row. The header deck writes no waveforms, so `python3 -m tapram.plots header` runs the generated deck of each run folder once more with its saved vectors written, and fails unless the rerun prints the same t_startup_ns (9.604 ns at tt, 13.30 ns at ss_cold). Both steps are in `make datasheet-plots`.
+
+The storage-node droop against time at 0, 25 and 70 C (doc/droop_vs_time.png) comes from the model's records (`make model-records`), which are not built yet. The plot is made by the last step of `make datasheet-plots` once they exist.
+
+## Limits of use
+
+- There is no trim. The sense amplifiers' offsets are raw, and vref is not adjusted.
+- There is no ECC or parity.
+- No pin is 3.3 V tolerant. Every pin is a 1.8 V core pin, and the macro has no I/O cells. A 3.3 V-tolerant variant is later work.
+- The depth is 16 words. A 64-tap depth for higher-order filters is later work.
+- Wake is synchronous. sleep_n is sampled by clk, so the clock must run to wake the macro, and a wake takes up to 204 ns. An asynchronous start of the header from sleep_n, which the 150 ns stretch row would need, is not built.
+- The clock must also run in sleep, because the refresh timer counts clk. With clk stopped no refresh runs, and the data is held only as long as the cells retain it (row `retention`: at least 20 us at ff_hot, and 55 us in every sample, the end of the bench).
+- Only 20 MHz was run. Every bench uses a 50 ns cycle with a 50 % duty, and the write pulse and the refresh period (300 cycles) assume it.
+- Only one vref offset (vdd - 200 mV) and one dout load (20 fF) were run.
+- There is no Liberty or LEF view of the macro. It is judged by its specification rows alone.
+- The periphery is not drawn, so its area is an estimate and no figure includes its wiring beyond the estimated wire loads.
