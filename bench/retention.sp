@@ -15,7 +15,9 @@ tapram retention: a stored 1 and a stored 0 held with the periphery gated, read 
 
 * A 0.1 mV node tolerance halves the iterations of the 11 us holds and moves the stored levels at
 * 55 us by under 0.1 mV. Device bypass must stay off: it let the stored 1 rise over the holds.
-.options vntol=1e-4
+* The default gmin of 1e-12 S across the storage node's junctions drains about 1 pA from a stored 1,
+* far more than the cell's own leakage, so it is set to 1e-18 S.
+.options vntol=1e-4 gmin=1e-18
 
 * SUPPLIES
 vsup vdd 0 {vdd}
