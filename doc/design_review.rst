@@ -182,12 +182,12 @@ Unless named otherwise, from the clean-clone CI run of commit 9a257b4 at all fiv
 - DR2: the highest write word line at any WBL rise in the pattern bench was 7.2 to 11.6 mV over the five corners.
 - DR3: in the margin bench the old row's read word line stayed under 1 mV while the new row decoded, in every sample at ss_cold.
 - DR5 and DR7: the pattern bench read all 768 bits back with no error at every corner, with one timed pass and a wake inside it, and two wakes from a fully gated periphery each followed by reads of all 16 rows.
-- DR6: the synthesized sequencer draws 2.66 uW over 20 gated cycles at tt (sleep_power bench).
+- DR6: the synthesized sequencer draws 2.88 uW over 20 gated cycles at tt (sleep_power bench, CI run of commit 485235f; 2.66 uW in the run of commit 9a257b4, before the timer's repair of RV10 to RV13 added a falling-edge clear flop and eight stage inverters).
 - DR9: a data 1 was 151 mV or more below vref at the strobe in every one of the 30 samples at ss_cold (margin bench).
 - DR10: wake-up is 151.7 ns at tt and 204.1 ns at ss_cold, the worst of the five corners.
 - R2-1: with rep_x the replica storage node ends 10.7 mV below a freshly written 1 after each of four pulses (``bench/replica.sp``, ss_cold). With rep_x held low it ended 288 mV above it, in an earlier run of the same deck on the schematic, and the planted fault replica_one_over_one fails the row in CI.
-- R2-2: in ``tests/rtl/refresh_tb.sv`` the oldest row reaches 304 cycles under repeated short sleeps, one-cycle wakes and sparse accesses, from 14 named power-up states (``signoff sim signoff/tapram.toml refresh --corner tt`` on the working tree over commit fdc5f6f, RTL in Icarus; 305 cycles in the CI run of commit 9a257b4, with the timer's period at 301 cycles). Clearing the refresh row at every wake, as the plan first did, gives 2,801 cycles, and the planted fault refresh_row_cleared_at_wake does the same on the netlist (2,803 cycles) and fails row logic_bench.
-- RV10 to RV13, from ``signoff sim signoff/tapram.toml logic`` and ``signoff sim signoff/tapram.toml flow`` on the working tree over commit fdc5f6f (RTL and synthesized netlist in Icarus, the macro model for the scoreboard, and the routed sequencer in OpenSTA).
+- R2-2: in ``tests/rtl/refresh_tb.sv`` the oldest row reaches 304 cycles under repeated short sleeps, one-cycle wakes and sparse accesses, from 14 named power-up states (bench ``refresh`` in the CI run of commit 485235f, RTL in Icarus; 305 cycles in the CI run of commit 9a257b4, with the timer's period at 301 cycles). Clearing the refresh row at every wake, as the plan first did, gives 2,801 cycles, and the planted fault refresh_row_cleared_at_wake does the same on the netlist (2,803 cycles) and fails row logic_bench.
+- RV10 to RV13, from the benches ``logic`` and ``flow`` in the CI run of commit 485235f (RTL and synthesized netlist in Icarus, the macro model for the scoreboard, and the routed sequencer in OpenSTA).
 
   .. list-table::
      :header-rows: 1

@@ -2,7 +2,7 @@
 
 tapram is a 256-bit (16 words of 16 bits) three-transistor gain-cell eDRAM hard macro on SKY130 at 1.8 V. It is built as the tap buffer of a channel-folded FIR filter, one word a channel, and is clocked at 20 MHz with one access a cycle. Between bursts its periphery is power-gated, and an always-on sequencer keeps the data refreshed.
 
-Every figure in this datasheet names the run that made it. Unless a line says otherwise, it comes from the clean-clone CI run of commit 0682999 (`signoff run` on both configurations). In that run every bench of the macro simulates the drawn core from its extraction (capacitance with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's own table calls these figures "schematic" because its configuration of kind models names no layout for the other blocks. This datasheet calls them "extracted core, other blocks schematic".
+Every figure in this datasheet names the run that made it. Unless a line says otherwise, it comes from the clean-clone CI run of commit 485235f (`signoff run` on both configurations, both ending in SIGNOFF PASS). In that run every bench of the macro simulates the drawn core from its extraction (capacitance with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's own table calls these figures "schematic" because its configuration of kind models names no layout for the other blocks. This datasheet calls them "extracted core, other blocks schematic".
 
 ## Operation
 
@@ -38,7 +38,7 @@ The periphery (decoder, word-line drivers, timing, columns) runs from vvdd, a ra
 - Asleep, the sequencer turns the header on, waits for pgood, runs the 16 rows and gates the periphery again.
 - A wake abandons a pass under way, and the awake rule completes the new one.
 
-Under repeated short sleeps, one-cycle wakes and sparse accesses the oldest row stayed within 305 cycles (project row `refresh_row_age`, sequencer RTL in Icarus), against the 20 us retention row.
+Under repeated short sleeps, one-cycle wakes and sparse accesses the oldest row stayed within 304 cycles (project row `refresh_row_age`, sequencer RTL in Icarus), against the 20 us retention row.
 
 ## Pins
 
@@ -123,7 +123,7 @@ From sleep_n rising to the first correct dout (row `wakeup`) took 151.7 ns at tt
 
 The tables below are made by the generator from signoff's own values and tables. The Source column says what was simulated. signoff's word for the status is kept, with "pending" added where the row is listed in signoff/pending. The second table of each configuration gives each row's meaning as the limits file words it, and the third every figure that a bench printed at a corner, including figures that no row judges.
 
-<!-- GENERATED: python3 -m tapram.datasheet build/signoff/tapram/spec/values.csv build/signoff/tapram_array/spec/values.csv --figures, from the clean-clone CI run of commit 0682999 -->
+<!-- GENERATED: python3 -m tapram.datasheet build/signoff/tapram/spec/values.csv build/signoff/tapram_array/spec/values.csv --figures, from the clean-clone CI run of commit 485235f -->
 ### tapram
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst | Source | Status |
@@ -135,21 +135,23 @@ The tables below are made by the generator from signoff's own values and tables.
 | `pattern_tt` | at most 0 bits | 0 |  |  |  |  | 0 at tt | extracted core, other blocks schematic | met |
 | `pattern` | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 at tt | extracted core, other blocks schematic | met |
 | `pattern_bits` | at least 768 bits | 768 | 768 | 768 | 768 | 768 | 768 at tt | extracted core, other blocks schematic | met |
-| `active_power` | at most 200 uW | 164.9 |  |  |  |  | 164.9 at tt | extracted core, other blocks schematic | met |
-| `sleep_power` | at most 15 uW | 11.53 |  |  |  |  | 11.53 at tt | extracted core, other blocks schematic | met |
+| `active_power` | at most 200 uW | 165.1 |  |  |  |  | 165.1 at tt | extracted core, other blocks schematic | met |
+| `sleep_power` | at most 15 uW | 11.78 |  |  |  |  | 11.78 at tt | extracted core, other blocks schematic | met |
 | `header_startup` | at most 300 ns | 9.604 | 13.3 | 7.684 | 12.63 | 10.44 | 13.3 at ss_cold | extracted core, other blocks schematic | met |
-| `model_access` | at most 15 % |  |  |  |  |  |  |  | not measured, pending |
-| `logic_bench` | at most 0 |  |  |  |  |  |  |  | not measured, pending |
-| `logic_reset` | at most 0 |  |  |  |  |  |  |  | not measured, pending |
-| `flow_violations` | at most 0 |  |  |  |  |  |  |  | not measured, pending |
-| `flow_setup_slow` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
-| `flow_hold_slow` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
-| `flow_setup_fast` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
-| `flow_hold_fast` | at least 0 ns |  |  |  |  |  |  |  | not measured, pending |
+| `model_access` | at most 15 % | 4.042 | 11.53 | 3.843 | 11.15 | 4.483 | 11.53 at ss_cold | extracted core, other blocks schematic | met |
+| `logic_bench` | at most 0 | 0 |  |  |  |  | 0 at tt | sequencer RTL in Icarus | met |
+| `logic_reset` | at most 0 | 0 |  |  |  |  | 0 at tt | sequencer RTL in Icarus | met |
+| `flow_violations` | at most 0 | 0 |  |  |  |  | 0 at tt | sequencer routed with the stock flow | met |
+| `flow_setup_slow` | at least 0 ns | 22.03 |  |  |  |  | 22.03 at tt | sequencer routed with the stock flow | met |
+| `flow_hold_slow` | at least 0 ns | 0.794 |  |  |  |  | 0.794 at tt | sequencer routed with the stock flow | met |
+| `flow_setup_fast` | at least 0 ns | 24.15 |  |  |  |  | 24.15 at tt | sequencer routed with the stock flow | met |
+| `flow_hold_fast` | at least 0 ns | 0.254 |  |  |  |  | 0.254 at tt | sequencer routed with the stock flow | met |
 | `retention_stretch` | at least 50 us |  |  | 55 (vdd=1.62, 10 samples, all 55) |  |  | 55 at ff_hot | extracted core, other blocks schematic | met (stretch) |
 | `wakeup_stretch` | at most 150 ns | 151.7 | 204.1 | 151 | 152.8 | 203.2 | 204.1 at ss_cold | extracted core, other blocks schematic | missed (stretch) |
 | `replica_written_from_zero` | at most 20 mV |  | -10.69 |  |  |  | -10.69 at ss_cold | extracted core, other blocks schematic | met |
-| `refresh_row_age` | at most 340 cycles | 305 |  |  |  |  | 305 at tt | sequencer RTL in Icarus | met |
+| `model_retention` | at least 20 us |  |  | 18760 |  |  | 18760 at ff_hot | extracted core, other blocks schematic | met |
+| `model_storage` | at least 3 fF |  | 4.664 |  |  |  | 4.664 at ss_cold | extracted core, other blocks schematic | met |
+| `refresh_row_age` | at most 340 cycles | 304 |  |  |  |  | 304 at tt | sequencer RTL in Icarus | met |
 
 | Row | Meaning |
 |---|---|
@@ -174,17 +176,19 @@ The tables below are made by the generator from signoff's own values and tables.
 | `retention_stretch` | Retention of a stored 1 and a stored 0 written at 1.62 V (extracted cell) (stretch) |
 | `wakeup_stretch` | Wake-up, sleep_n rising to first correct read, periphery fully gated (stretch) |
 | `replica_written_from_zero` | Replica storage node above a freshly written 1 after each write pulse, from a 1.98 V start |
+| `model_retention` | Retention of the fitted core model, a 1 and a 0 written at 1.62 V (extracted cell) |
+| `model_storage` | Storage node capacitance of the extracted cell over the droop of a written 1 |
 | `refresh_row_age` | Oldest row under repeated short sleeps, one-cycle wakes and sparse accesses (17 us at 20 MHz) |
 
 | Bench | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | access | `t_access_ns` | 1.605 | 3.52 | 1.068 | 2.197 | 2.496 |
-| active_power | `p_sequencer_active_uw` | 26.78 |  |  |  |  |
-| active_power | `p_active_uw` | 164.9 |  |  |  |  |
+| active_power | `p_sequencer_active_uw` | 27.07 |  |  |  |  |
+| active_power | `p_active_uw` | 165.1 |  |  |  |  |
 | header | `t_startup_ns` | 9.604 | 13.3 | 7.684 | 12.63 | 10.44 |
 | header | `t_pgood_ns` | 40.58 | 65.54 | 31.56 | 48.27 | 51.8 |
 | header | `i_inrush_ma` | 0.5179 | 0.2847 | 0.8398 | 0.2756 | 0.5474 |
-| pattern | `wwl_at_wbl_rise_mv` | 9.39 | 7.2 | 11.62 | 7.48 | 7.41 |
+| pattern | `wwl_at_wbl_rise_mv` | 9.86 | 7.29 | 11.27 | 7.6 | 7.54 |
 | pattern | `timed_passes` | 1 | 1 | 1 | 1 | 1 |
 | pattern | `wakes_in_pass` | 1 | 1 | 1 | 1 | 1 |
 | pattern | `gated_wakes` | 2 | 2 | 2 | 2 | 2 |
@@ -193,11 +197,11 @@ The tables below are made by the generator from signoff's own values and tables.
 | replica | `replica_gap_mv` |  | -10.69 |  |  |  |
 | replica | `replica_growth_mv` |  | -0.4146 |  |  |  |
 | sleep_power | `pass_pulses` | 16 |  |  |  |  |
-| sleep_power | `e_pass_pj` | 121 |  |  |  |  |
-| sleep_power | `e_turn_on_pj` | 8.983 |  |  |  |  |
-| sleep_power | `p_gated_uw` | 2.867 |  |  |  |  |
-| sleep_power | `p_sequencer_gated_uw` | 2.659 |  |  |  |  |
-| sleep_power | `p_sleep_uw` | 11.53 |  |  |  |  |
+| sleep_power | `e_pass_pj` | 121.3 |  |  |  |  |
+| sleep_power | `e_turn_on_pj` | 9.154 |  |  |  |  |
+| sleep_power | `p_gated_uw` | 3.081 |  |  |  |  |
+| sleep_power | `p_sequencer_gated_uw` | 2.878 |  |  |  |  |
+| sleep_power | `p_sleep_uw` | 11.78 |  |  |  |  |
 | wake | `vvdd_gated_mv` | 0.91 | 1.2 | 11.33 | 0.82 | 3.31 |
 | wake | `wbl_gated_drop_mv` | 0 | -0.01 | 0 | -0.01 | 0 |
 | wake | `t_ready_ns` | 97.92 | 147.9 | 97.93 | 97.92 | 147.9 |
@@ -224,8 +228,51 @@ Notes on the rows:
 - `read_margin` is the mean less 3 sigma over 30 mismatch samples at ss_cold. The mean plus 3 sigma was 286.0 mV, and the lowest sample 157.0 mV (margin bench logs of the same run).
 - `retention` holds in every sample to 55 us, the end of the bench, so 55 us is a lower bound, not the retention time.
 - `wakeup_stretch` (at most 150 ns) is missed at every corner, by 1.0 ns at ff_hot and 54.1 ns at ss_cold. It is out of reach with a synchronous sleep_n, because the edge that samples sleep_n, the header's start-up, the edge that samples pgood and one precharge cycle come before the first access. It is printed and gates nothing.
-- The model, logic and flow rows (`model_access`, `logic_bench`, `logic_reset`, `flow_violations` and the four slack rows) have no bench in this run and stand in signoff/pending. They are open.
+- `model_access` compares the real-number model, fitted at the corner, with the model bench's own transistor read (extracted core, other blocks schematic). `model_retention` and `model_storage` are figures of the model and of its fit on the extracted cell. See "Model" below.
+- `logic_bench` and `logic_reset` run the sequencer's RTL, and the reset test also its synthesized netlist, in Icarus. The flow rows come from OpenSTA on the sequencer routed by the stock OpenROAD flow. See "Sequencer" below.
 - `active_power` and `sleep_power` are specified at tt only, and signoff runs them there alone. The other corners are in "Power" below.
+
+## Model
+
+A real-number SystemVerilog model of the macro is delivered for SoC simulation: rtl/tapram_macro_model.sv has the macro's pins (vref as a `real` input in volts) and runs the sequencer's own RTL around rtl/tapram_core_model.sv, a model of the analog core. It covers read access, the storage-node droop against temperature (and so retention), the write phase and the header's start-up and pgood. A read while the periphery is gated or isolated returns the inverse of the stored word, so a testbench sees it. Its equations and the block run that sets each parameter are in doc/model.md. The default parameters are the tt fit, and `+tapram_model=FILE` loads another corner's.
+
+The model bench fits the parameters at each corner from its own decks on the extracted core and compares the model's read access with its own transistor read (CI run of commit 485235f):
+
+| Corner | Transistors (ns) | Model (ns) | Error (%) | Model retention, 1.62 V writes | Storage capacitance (fF) | Model wake-up (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.600 | 1.535 | 4.04 | 1.9 s | 4.93 | 151.9 |
+| ss_cold | 3.476 | 3.075 | 11.53 | 45 s | 4.66 | 204.2 |
+| ff_hot | 1.065 | 1.024 | 3.84 | 18.8 ms | 5.07 | 151.0 |
+| sf_cold | 2.250 | 1.999 | 11.15 | 78 s | 4.83 | 153.0 |
+| fs_hot | 2.452 | 2.342 | 4.48 | 12.0 ms | 4.70 | 203.2 |
+
+- The model is short of the transistors at every corner, most at the slow NMOS corners (the specification allows 15 %).
+- The model's wake-up is within 0.21 ns of the wake bench on transistors at every corner (row `wakeup` above).
+- The model's retention rests on leakage fitted at 0, 25 and 70 C under sleep bias (Arrhenius, about 0.96 eV for the junction outflow of a stored 1). It is far beyond the transistor benches' 55 us, which is where the retention bench ends, not where a cell fails. Retention is lowest at fs_hot. Mismatch, leakage in active cycles and disturbance by neighbouring accesses are not modelled.
+
+Retention against temperature from the model (`make model-records` at commit 9899418, tt parameters, a 1 and a 0 written at 1.62 V):
+
+| Temperature (C) | 0 | 25 | 50 | 60 | 70 |
+|---|---|---|---|---|---|
+| Retention (ms) | 58,600 | 1,920 | 107 | 38.1 | 14.4 |
+
+The same records hold a 200 us sleep with 13 timed passes, a wake and every row read back, with 0 errors in 256 bits.
+
+## Sequencer
+
+The sequencer is synthesized to sky130_fd_sc_hd (167 cells, 1,759 um² in build/sequencer_gates.stat of the same CI run). Its ripple refresh timer is clocked through kit inverters, on which the flow declares one generated clock a stage, and its clear is released on the falling clock edge.
+
+| Figure | Value | Run |
+|---|---|---|
+| Routed with the stock OpenROAD flow, DRC violations | 0 | bench flow |
+| Setup and hold slack, slow (worse of ss_n40C_1v60 and ss_100C_1v60), 5 % derate | 22.03 ns, 0.794 ns | bench flow |
+| Setup and hold slack, fast (worse of ff_n40C_1v95 and ff_100C_1v95), 5 % derate | 24.15 ns, 0.254 ns | bench flow |
+| Logic bench: power-up states, model cycles, wakes, reads checked | 14, 380,281, 5,323, 12,804 | bench logic |
+| Logic bench misses (reads, dout hold, row age, ready, timer) | 0 | bench logic |
+| Oldest row on the model scoreboard (at most 340 cycles) | 316 cycles | bench logic |
+| Reset test runs (RTL and netlist), unknown outputs, outputs that depend on the power-up state | 84, 0, 0 | bench logic |
+
+Every figure of this table is from the CI run of commit 485235f.
 
 ## Power
 
@@ -233,27 +280,27 @@ Power is the current drawn from vdd. vref draws no DC current, and the charge th
 
 | Mode | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source and run |
 |---|---|---|---|---|---|---|
-| Active, 20 MHz, one swap a cycle, random data (uW) | 164.9 | | | | | extracted core, other blocks schematic; CI run of commit 0682999 |
-| of which the sequencer (uW) | 26.8 | | | | | same run |
-| Sleep, one pass and one header turn-on each 15 us plus gated power (uW) | 11.53 | | | | | extracted core, other blocks schematic; CI run of commit 0682999 |
+| Active, 20 MHz, one swap a cycle, random data (uW) | 165.1 | | | | | extracted core, other blocks schematic; CI run of commit 485235f |
+| of which the sequencer (uW) | 27.1 | | | | | same run |
+| Sleep, one pass and one header turn-on each 15 us plus gated power (uW) | 11.78 | | | | | extracted core, other blocks schematic; CI run of commit 485235f |
 | Sleep (uW) | 11.13 | 8.32 | 25.26 | 8.34 | 10.26 | schematic with estimated wire loads; `make sleep-corners`, design note "Sleep power at every corner" |
-| Pass energy, 16 rows (pJ) | 121.0 | | | | | CI run of commit 0682999 |
+| Pass energy, 16 rows (pJ) | 121.3 | | | | | CI run of commit 485235f |
 | Pass energy (pJ) | 115.9 | 89.2 | 164.7 | 88.3 | 96.3 | schematic, `make sleep-corners` |
-| Header turn-on energy (pJ) | 8.98 | | | | | CI run of commit 0682999 |
+| Header turn-on energy (pJ) | 9.15 | | | | | CI run of commit 485235f |
 | Header turn-on energy (pJ) | 8.8 | 3.9 | 12.6 | 4.6 | 6.8 | schematic, `make sleep-corners` |
-| Gated power, periphery off (uW) | 2.87 | | | | | CI run of commit 0682999 |
-| of which the sequencer's clocking (uW) | 2.66 | | | | | same run |
+| Gated power, periphery off (uW) | 3.08 | | | | | CI run of commit 485235f |
+| of which the sequencer's clocking (uW) | 2.88 | | | | | same run |
 | Gated power (uW) | 2.81 | 2.12 | 13.44 | 2.15 | 3.39 | schematic, `make sleep-corners` |
 | of which the sequencer's clocking (uW) | 2.65 | 2.01 | 3.59 | 2.03 | 2.16 | schematic, `make sleep-corners` |
 
-- The gated leakage of the macro without the sequencer is 0.21 uW at tt (CI run) and 9.9 uW at ff_hot (schematic), most of it through the off header.
+- The gated leakage of the macro without the sequencer is 0.20 uW at tt (CI run) and 9.9 uW at ff_hot (schematic), most of it through the off header.
 - At ff_hot the macro draws 25.3 uW asleep, beyond the 15 uW that the specification gives at tt. The row is a tt row and is met there, and the ff_hot figure stands in signoff/pending.
 - Active power was run at tt alone. The corners of the sleep power come from the schematic before the core was drawn, and have not been run on the extracted core.
 - The sleep figure is composed, not simulated over 15 us: one 16-row pass and one header turn-on every 15 us, plus the gated power measured over 20 gated cycles. Mismatch was not run on either power figure.
 
 ## Area
 
-The drawn core (tapram_array) is 44.0 x 55.34 um, 2,434.96 um² (figure `tapram_array.area_um2` of the lvs check in the CI run of commit 0682999). It holds 256 bits with their replica pairs, dummy ring and precharge row, so 9.51 um² a bit. Its layout is shown in doc/tapram_array_layout.png, drawn from the GDS by `make plot`.
+The drawn core (tapram_array) is 44.0 x 55.34 um, 2,434.96 um² (figure `tapram_array.area_um2` of the lvs check in the CI run of commit 485235f). It holds 256 bits with their replica pairs, dummy ring and precharge row, so 9.51 um² a bit. Its layout is shown in doc/tapram_array_layout.png, drawn from the GDS by `make plot`.
 
 ![The drawn core, tapram_array, from the GDS of `make layout` (`make plot`)](tapram_array_layout.png)
 
@@ -265,26 +312,26 @@ The periphery is not drawn, so its area is an estimate, made as follows:
 - Every cell area is divided by a placement utilization of 70 %, an assumption for routing and fill, not a measured figure.
 - The MIM plates (mostly the 5 pF vref decoupling) lie in metal 3 and the capacitor layer. They are listed apart, because they can lie above the core (which uses metal 1 and 2 only) or the periphery.
 
-<!-- GENERATED: python3 -m tapram.area --spice spice/*.spice --stat build/sequencer_gates.stat --core-report build/signoff/tapram_array/report.json, from the clean-clone CI run of commit 0682999 -->
-Layout factor 2.04 (kit cell area over transistor footprint, on the sequencer's cells), placement utilization 70%.
+<!-- GENERATED: python3 -m tapram.area --spice spice/*.spice --stat build/sequencer_gates.stat --core-report build/signoff/tapram_array/report.json, from the clean-clone CI run of commit 485235f -->
+Layout factor 2.06 (kit cell area over transistor footprint, on the sequencer's cells), placement utilization 70%.
 
 | Block | Instances | Hand-written transistors | Cell area (um²) | Placed (um²) | MIM plates (um²) |
 |---|---|---|---|---|---|
-| tapram_header | 1 | 47 | 397 | 567 | 108 |
-| tapram_decoder | 1 | 222 | 307 | 439 | 0 |
-| tapram_wl_driver | 1 | 192 | 315 | 450 | 0 |
-| tapram_timing | 1 | 109 | 226 | 323 | 5 |
-| tapram_column | 16 | 576 | 787 | 1124 | 64 |
+| tapram_header | 1 | 47 | 400 | 571 | 108 |
+| tapram_decoder | 1 | 222 | 309 | 442 | 0 |
+| tapram_wl_driver | 1 | 192 | 317 | 453 | 0 |
+| tapram_timing | 1 | 109 | 228 | 326 | 5 |
+| tapram_column | 16 | 576 | 793 | 1133 | 64 |
 | tapram_vref_decap | 1 | 0 | 0 | 0 | 2500 |
-| tapram_aon | 1 | 102 | 557 | 795 | 0 |
-| sequencer (synthesized) | 1 |  | 1775 | 2536 | 0 |
-| periphery | | | 4364 | 6234 | 2677 |
+| tapram_aon | 1 | 102 | 558 | 797 | 0 |
+| sequencer (synthesized) | 1 |  | 1759 | 2513 | 0 |
+| periphery | | | 4365 | 6235 | 2677 |
 
 | Macro | Area (um²) |
 |---|---|
 | drawn core (lvs figure) | 2434.96 |
-| core and placed periphery, MIM plates above them | 8669 |
-| core and placed periphery, MIM plates beside them | 11346 |
+| core and placed periphery, MIM plates above them | 8670 |
+| core and placed periphery, MIM plates beside them | 11347 |
 <!-- END GENERATED -->
 
 The macro is therefore estimated at about 8,700 um² with the MIM plates above the core and periphery, and 11,300 um² with them beside it, or 34 to 44 um² a bit. The periphery is about 2.6 times the core. It is an estimate of cell area, not of a drawn floorplan, and may be off by the routing of the 16 word-line pairs and the bitline ends.
@@ -293,13 +340,15 @@ The macro is therefore estimated at about 8,700 um² with the MIM plates above t
 
 ![Read access at each corner](access_vs_corner.png)
 
-Read access time at each corner against the 12 ns limit, from the access bench in the CI run of commit 0682999: `read_access` of the tapram configuration (extracted core, other blocks schematic) and of the tapram_array configuration (core and dout kit cells extracted, three corners). Made by `python3 -m tapram.plots access` from that run's two values.csv files, the first step of `make datasheet-plots DATASHEET_RUN=` with the run's build folder.
+Read access time at each corner against the 12 ns limit, from the access bench in the CI run of commit 485235f: `read_access` of the tapram configuration (extracted core, other blocks schematic) and of the tapram_array configuration (core and dout kit cells extracted, three corners). Made by `python3 -m tapram.plots access` from that run's two values.csv files, the first step of `make datasheet-plots DATASHEET_RUN=` with the run's build folder.
 
 ![Header start-up at tt and ss_cold](header_startup.png)
 
 vvdd and pgood against time after hdr_en rises, at tt and ss_cold, from the header bench: `signoff sim signoff/tapram.toml header --corner tt,ss_cold -j 1 --out build/signoff/datasheet` on commit fdc5f6f (spice/ and bench/header.sp as in commit 0682999), extracted core, other blocks schematic. The gated periphery is held idle, without a clock, as in the row. The header deck writes no waveforms, so `python3 -m tapram.plots header` runs the generated deck of each run folder once more with its saved vectors written, and fails unless the rerun prints the same t_startup_ns (9.604 ns at tt, 13.30 ns at ss_cold). Both steps are in `make datasheet-plots`.
 
-The storage-node droop against time at 0, 25 and 70 C (doc/droop_vs_time.png) comes from the model's records (`make model-records`), which are not built yet. The plot is made by the last step of `make datasheet-plots` once they exist.
+![Storage-node droop at 0, 25 and 70 C](droop_vs_time.png)
+
+The storage node of a stored 1 and a stored 0, each written at 1.62 V, against time at 0, 25 and 70 C, from the model with its tt parameters (`make model-records` at commit 9899418, model). The 1 falls almost linearly by its junction's outflow, and the 0 rises logarithmically towards the level where the write device's inflow balances it. Made by `python3 -m tapram.plots droop build/model`, the last step of `make datasheet-plots`.
 
 ## Limits of use
 

@@ -75,21 +75,21 @@ The leakage sweeps set gmin to 1e-18 S. ngspice puts its default 1e-12 S across 
 
 ## Results
 
-From `signoff sim signoff/tapram.toml model --corner CORNER` on the working tree based on commit fdc5f6f, extracted array. The transistor figure is the bench's own read path deck. Retention is the model's, with both levels written at 1.62 V.
+From the clean-clone CI run of commit 485235f (bench model, extracted array). The transistor figure is the bench's own read path deck. Retention is the model's, with both levels written at 1.62 V.
 
 | Corner | Transistors | Model | Error | Model retention | Storage capacitance | Model wake |
 |---|---|---|---|---|---|---|
 | tt | 1.600 ns | 1.535 ns | 4.0 % | 1.9 s | 4.93 fF | 151.9 ns |
 | ss_cold | 3.476 ns | 3.075 ns | 11.5 % | 45 s | 4.66 fF | 204.2 ns |
 | ff_hot | 1.065 ns | 1.024 ns | 3.8 % | 18.8 ms | 5.07 fF | 151.0 ns |
-| sf_cold | | | 11.1 % | 78 s | 4.83 fF | |
+| sf_cold | 2.250 ns | 1.999 ns | 11.1 % | 78 s | 4.83 fF | 153.0 ns |
 | fs_hot | 2.452 ns | 2.342 ns | 4.5 % | 12.0 ms | 4.70 fF | 203.2 ns |
 
-The sf_cold run came before the last change to the header measure, so only its error, retention and capacitance are given. At tt the bench's transistor read gives 1.600 ns, against 1.605 ns from the access bench on the whole macro in the CI run of commit 0682999. The two decks differ in the cycles before the reads (three idle cycles after the power-up wake instead of six, and no fourth read). The model's wake is within 0.2 ns of the wake bench on transistors at tt and ss_cold (151.7 ns and 204.1 ns in the CI run of commit 9a257b4), with the sequencer RTL of the same tree.
+At tt the bench's transistor read gives 1.600 ns, against 1.605 ns from the access bench on the whole macro in the same run. The two decks differ in the cycles before the reads (three idle cycles after the power-up wake instead of six, and no fourth read). The model's wake is within 0.21 ns of the wake bench on transistors at every corner of the same run, with the same sequencer RTL.
 
 Retention is lowest at fs_hot, not at ff_hot where the specification places its row. A stored 1 fails first at both, and it loses the same junction current at both (the fitted outflow does not move with the process corner), but the slow NMOS of fs_hot writes a lower 1 and needs a higher level to pull the bitline under vref by the strobe.
 
-The planted fault `storage_gate_short` draws the storage gate at the minimum length in the layout and the schematic. The model bench must then find the storage capacitance under the 3 fF of row model_storage at ss_cold.
+The planted fault `storage_gate_short` draws the storage gate at the minimum length in the layout and the schematic. The model bench must then find the storage capacitance under the 3 fF of row model_storage at ss_cold. In the same CI run it found 1.82 fF, and the fault was caught.
 
 ## Records
 
