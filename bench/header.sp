@@ -41,6 +41,7 @@ cdout15 dout15 0 20f
 set num_threads=1
 save v(vdd) v(hdr_en) v(xcore.vvdd) v(pgood) i(vsupply)
 tran 20p 300n 0 200p
+write header.raw
 rusage elapsed time traniter tranpoints totiter
 
 let half = 0.5 * v(vdd)[0]

@@ -19,6 +19,29 @@ class IcarusError(Exception):
     pass
 
 
+def compile_sources(binary, top, sources, tops=(), defines=(), parameters=None):
+    """Compiles sources with the kit's Verilog models into binary, top and any extra tops as roots."""
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", *defines, "-s", top]
+    for extra in tops:
+        command += ["-s", extra]
+    for name, value in (parameters or {}).items():
+        command += ["-P", f"{top}.{name}={value}"]
+    command += ["-o", str(binary), *map(str, sources), str(KIT / "primitives.v"), str(KIT / "sky130_fd_sc_hd.v")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise IcarusError(f"iverilog failed for {top}:\n{done.stderr}")
+    return binary
+
+
+def simulate(binary, plusargs=(), timeout=300, cwd=None):
+    """Runs a compiled testbench to its $finish; returns its output."""
+    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    failed = done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR|VVP ERROR)", done.stdout + done.stderr)
+    if failed or "$finish called" not in done.stdout + done.stderr:
+        raise IcarusError(f"{Path(binary).name} {' '.join(plusargs)} failed:\n{done.stdout[-3000:]}\n{done.stderr[-3000:]}")
+    return done.stdout
+
+
 def compile_bench(folder, top, sources, design="rtl", scope=None, parameters=None):
     """Compiles a testbench with the loader of its sequencer's power-up state; returns (binary, registers).
 
@@ -41,15 +64,8 @@ def compile_bench(folder, top, sources, design="rtl", scope=None, parameters=Non
         raise IcarusError(f"unknown design {design}")
     loader = folder / f"{top}_{design}_power_up.sv"
     loader.write_text(text)
-    binary = folder / f"{top}_{design}.vvp"
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", *defines, "-s", top, "-s", "sequencer_power_up"]
-    for name, value in (parameters or {}).items():
-        command += ["-P", f"{top}.{name}={value}"]
-    command += ["-o", str(binary), *map(str, sources), str(loader), *map(str, design_files),
-                str(KIT / "primitives.v"), str(KIT / "sky130_fd_sc_hd.v")]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise IcarusError(f"iverilog failed for {top} on the {design}:\n{done.stderr}")
+    binary = compile_sources(folder / f"{top}_{design}.vvp", top, [*sources, loader, *design_files],
+                             tops=["sequencer_power_up"], defines=defines, parameters=parameters)
     return binary, names
 
 
@@ -58,12 +74,10 @@ def run(binary, names, state, plusargs=(), timeout=300, label=None):
     label = label or (str(state) if isinstance(state, int) else "state")
     words = Path(binary).with_suffix(f".{label}.hex")
     power_up.write_words(words, names, state)
-    done = subprocess.run(["vvp", "-n", str(binary), f"+power_up={words}", *plusargs],
-                          capture_output=True, text=True, timeout=timeout)
-    failed = done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR|VVP ERROR)", done.stdout + done.stderr)
-    if failed or "$finish called" not in done.stdout + done.stderr:
-        raise IcarusError(f"{Path(binary).name} failed from power-up state {label}:\n{done.stdout[-3000:]}\n{done.stderr[-3000:]}")
-    return done.stdout
+    try:
+        return simulate(binary, [f"+power_up={words}", *plusargs], timeout=timeout)
+    except IcarusError as error:
+        raise IcarusError(f"from power-up state {label}: {error}") from None
 
 
 def figures(output, names):

@@ -6,10 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tapram import model
+from tapram import icarus, model
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_VERILOG = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 WRITE_VDD = 1.62
 DROOP_TEMPS_C = (0, 25, 70)
 RETENTION_TEMPS_C = range(0, 71, 5)
@@ -20,20 +19,11 @@ class RecordError(RuntimeError):
 
 
 def compile_bench(folder, name, sources, top):
-    binary = folder / f"{name}.vvp"
-    kit = [str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
-    done = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", top, "-o", str(binary),
-                           *map(str, sources), *kit], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RecordError(f"iverilog {name}:\n{done.stderr}")
-    return binary
+    return icarus.compile_sources(folder / f"{name}.vvp", top, sources)
 
 
 def run(binary, *plusargs):
-    done = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=3600)
-    if done.returncode != 0 or re.search(r"(?m)^(ERROR|FATAL)", done.stdout + done.stderr):
-        raise RecordError(f"{binary.name} {' '.join(plusargs)}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
+    return icarus.simulate(binary, plusargs, timeout=3600)
 
 
 def droop(folder, parameters, out):
@@ -82,7 +72,7 @@ def main(argv=None):
         droop(args.out, args.parameters.resolve(), args.out)
         retention(args.out, args.parameters.resolve(), args.out)
         sleep_wake(args.out, args.parameters.resolve(), args.out)
-    except (OSError, model.FitError, RecordError, subprocess.TimeoutExpired) as error:
+    except (OSError, model.FitError, RecordError, icarus.IcarusError, subprocess.TimeoutExpired) as error:
         print(f"model records failed: {error}", file=sys.stderr)
         return 1
     print(f"records in {args.out}")

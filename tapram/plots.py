@@ -1,9 +1,7 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -106,40 +104,17 @@ def printed(log_text, name):
     return float(match[1])
 
 
-def rerun_header(run_folder, config):
-    """Runs the header deck of a signoff run again with its saved vectors written, and reads them.
-
-    The header deck writes no raw file, so its generated deck is run once more in its own folder
-    with a write after the transient. The start-up time must come out as in the signoff run.
-    """
+def header_run(run_folder):
+    """The saved vectors and the start-up time of one run folder of the header bench."""
     run_folder = Path(run_folder)
-    deck = run_folder / "run.sp"
     try:
-        text = deck.read_text()
         logged = (run_folder / "run.log").read_text(errors="replace")
     except OSError as error:
         raise PlotError(f"{run_folder}: {error.strerror}") from None
-    expected = printed(logged, "t_startup_ns")
-    lines = text.splitlines()
-    transient = [index for index, line in enumerate(lines) if line.strip().lower().startswith("tran ")]
-    if len(transient) != 1:
-        raise PlotError(f"{deck}: {len(transient)} tran lines, one expected")
-    lines.insert(transient[0] + 1, "write header.raw")
-    (run_folder / "plot.sp").write_text("\n".join(lines) + "\n")
-    init = tomllib.loads(Path(config).read_text()).get("spice", {}).get("init", [])
-    (run_folder / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
-
-    result = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=run_folder, capture_output=True, text=True, timeout=900)
-    (run_folder / "plot.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise PlotError(f"ngspice on {run_folder / 'plot.sp'} exited {result.returncode}")
-    again = printed(result.stdout, "t_startup_ns")
-    if abs(again - expected) > 1e-3 * expected:
-        raise PlotError(f"{run_folder}: t_startup_ns {again} in the rerun, {expected} in the signoff run")
     waves = raw.read(run_folder / "header.raw")
     for name in HEADER_VECTORS:
         raw.wave(waves, name)
-    return waves, expected
+    return waves, printed(logged, "t_startup_ns")
 
 
 def corner_label(run_folder):
@@ -149,10 +124,10 @@ def corner_label(run_folder):
     return f"{Path(run_folder).name} ({match[1]} V, {match[2]} C)"
 
 
-def plot_header(run_folders, config, png):
+def plot_header(run_folders, png):
     figure, (rail, good) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     for run_folder in run_folders:
-        waves, startup = rerun_header(run_folder, config)
+        waves, startup = header_run(run_folder)
         enable = raw.wave(waves, "hdr_en")
         supply = raw.wave(waves, "vdd")[0]
         start = measure.first_crossing(waves["time"], enable, supply / 2)
@@ -184,7 +159,6 @@ def main(argv=None):
     droop.add_argument("--png", type=Path, default=Path("doc/droop_vs_time.png"))
     header = plots.add_parser("header", help="header start-up from run folders of the header bench")
     header.add_argument("runs", nargs="+", type=Path)
-    header.add_argument("--config", type=Path, default=Path("signoff/tapram.toml"))
     header.add_argument("--png", type=Path, default=Path("doc/header_startup.png"))
     args = parser.parse_args(argv)
 
@@ -197,8 +171,8 @@ def main(argv=None):
         elif args.plot == "droop":
             plot_droop(args.folder, args.png)
         else:
-            plot_header(args.runs, args.config, args.png)
-    except (PlotError, datasheet.DatasheetError, raw.RawError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+            plot_header(args.runs, args.png)
+    except (PlotError, datasheet.DatasheetError, raw.RawError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tapram import area, datasheet, plots
+from tapram import area, datasheet, plots, raw
 
 CASES = Path(__file__).parent / "cases"
 DEMO = CASES / "datasheet"
@@ -138,9 +138,15 @@ def test_access_points_come_from_the_read_access_row():
     assert plots.access_points(VALUES) == [("tt", 1.6051), ("ss_cold", 3.5204), ("ff_hot", 1.0684)]
 
 
-def test_a_header_run_without_its_deck_fails(tmp_path):
+def test_a_header_run_without_its_log_fails(tmp_path):
     with pytest.raises(plots.PlotError):
-        plots.rerun_header(tmp_path, DEMO / "signoff/demo.toml")
+        plots.header_run(tmp_path)
+
+
+def test_a_header_run_without_its_waveforms_fails(tmp_path):
+    (tmp_path / "run.log").write_text("t_startup_ns = 9.6\n")
+    with pytest.raises(raw.RawError):
+        plots.header_run(tmp_path)
 
 
 # AREA ESTIMATE

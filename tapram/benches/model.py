@@ -7,11 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tapram import measure, model, raw, stimulus
+from tapram import icarus, measure, model, raw, stimulus
 from tapram.benches import common
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 DATA = 0xC3A5
 WORD = 0xFFFF
 RETENTION_VDD = 1.62          # the specification writes both levels at 1.62 V
@@ -177,22 +176,16 @@ def ngspice(folder, name, text):
     return done.stdout
 
 
-def icarus(folder, name, sources, top, plusargs, timeout=600):
-    binary = (folder / f"{name}.vvp").resolve()
-    compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-s", top, "-o", str(binary),
-                               *map(str, sources), str(KIT / "primitives.v"), str(KIT / "sky130_fd_sc_hd.v")],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        common.fail(f"{name}: iverilog failed:\n{compiled.stderr}")
+def run_icarus(folder, name, sources, top, plusargs, timeout=600):
     try:
-        done = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        common.fail(f"{name}: vvp ran past {timeout} s")
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(ERROR|FATAL|model .* errors)", done.stdout):
-        common.fail(f"{name}: the model run failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return model.figures(done.stdout)
+        binary = icarus.compile_sources((folder / f"{name}.vvp").resolve(), top, sources)
+        output = icarus.simulate(binary, plusargs, timeout=timeout, cwd=folder)
+    except (icarus.IcarusError, subprocess.TimeoutExpired) as error:
+        common.fail(f"{name}: the model run failed: {error}")
+    (folder / f"{name}.log").write_text(output)
+    if re.search(r"(?m)^model .* errors", output):
+        common.fail(f"{name}: the model run failed:\n{output[-2000:]}")
+    return model.figures(output)
 
 
 MODEL_SOURCES = [ROOT / "rtl/tapram_core_model.sv", ROOT / "rtl/tapram_macro_model.sv", ROOT / "rtl/sequencer.sv"]
@@ -305,14 +298,14 @@ def fit_read_path(folder, vdd):
 # MODEL RUNS
 def run_model(folder, parameters_path, vdd):
     args = [f"+tapram_model={parameters_path}", f"+vdd={vdd}"]
-    access = icarus(folder, "model_access", [ROOT / "bench/model/access_tb.sv", *MODEL_SOURCES], "model_access_tb", args)
+    access = run_icarus(folder, "model_access", [ROOT / "bench/model/access_tb.sv", *MODEL_SOURCES], "model_access_tb", args)
     if "t_access_model_ns" not in access:
         common.fail("the model's access testbench printed no t_access_model_ns")
-    retention = icarus(folder, "model_retention", [ROOT / "bench/model/retention_tb.sv", ROOT / "rtl/tapram_core_model.sv"],
+    retention = run_icarus(folder, "model_retention", [ROOT / "bench/model/retention_tb.sv", ROOT / "rtl/tapram_core_model.sv"],
                        "model_retention_tb", [*args, f"+write_vdd={RETENTION_VDD}"])
     if "retention_model_us" not in retention:
         common.fail("the model's retention testbench printed no retention_model_us")
-    wake = icarus(folder, "model_wake", [ROOT / "bench/model/wake_tb.sv", *MODEL_SOURCES], "model_wake_tb", args)
+    wake = run_icarus(folder, "model_wake", [ROOT / "bench/model/wake_tb.sv", *MODEL_SOURCES], "model_wake_tb", args)
     if "t_wake_model_ns" not in wake:
         common.fail("the model's wake testbench printed no t_wake_model_ns")
     return {**access, **retention, **wake}
@@ -325,7 +318,9 @@ def main():
     vdd = common.supply()
     try:
         temp = float(os.environ["SIGNOFF_TEMP"])
-        vref_drop = float(os.environ.get("SIGNOFF_VREF_DROP", "0.2"))
+        vref_drop = float(os.environ["SIGNOFF_VREF_DROP"])
+    except KeyError as error:
+        common.fail(f"{error.args[0]} is not set")
     except ValueError:
         common.fail("SIGNOFF_TEMP or SIGNOFF_VREF_DROP is not a number")
     netlist = netlist_path.read_text()
