@@ -344,7 +344,7 @@ Read access time at each corner against the 12 ns limit, from the access bench i
 
 ![Header start-up at tt and ss_cold](header_startup.png)
 
-vvdd and pgood against time after hdr_en rises, at tt and ss_cold, from the header bench: `signoff sim signoff/tapram.toml header --corner tt,ss_cold -j 2 --out build/signoff/datasheet` on the commit after 042e6cc that makes the header deck write its saved vectors (header.raw), extracted core, other blocks schematic. The gated periphery is held idle, without a clock, as in the row. The run printed the same start-up as the CI run of commit 485235f (9.604 ns at tt, 13.30 ns at ss_cold). `python3 -m tapram.plots header` reads each run folder's header.raw and run.log, and both steps are in `make datasheet-plots`.
+vvdd and pgood against time after hdr_en rises, at tt and ss_cold, from the header bench: `signoff sim signoff/tapram.toml header --corner tt,ss_cold -j 2 --out build/signoff/datasheet` at commit 2680e4b, whose header deck writes its saved vectors (header.raw), extracted core, other blocks schematic. The gated periphery is held idle, without a clock, as in the row. The run printed the same start-up as the CI run of commit 485235f (9.604 ns at tt, 13.30 ns at ss_cold). `python3 -m tapram.plots header` reads each run folder's header.raw and run.log, and both steps are in `make datasheet-plots`.
 
 ![Storage-node droop at 0, 25 and 70 C](droop_vs_time.png)
 
