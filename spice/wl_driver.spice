@@ -17,9 +17,9 @@ XMPB y b vvdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 
 * ROW 0
 XRN0 rwl_en dec0 rn0 vvdd vdd vss tapram_wl_nand2 wn=0.84 wp=0.84  ; 2x min stack
-XRI0 rn0 rwl0 vvdd vdd vss tapram_wl_inv wn=1 wp=2  ; 18 read gates and 63 um of line, about 110 ps at ss_cold
+XRI0 rn0 rwl0 vvdd vdd vss tapram_wl_inv wn=1 wp=2  ; 20 read gates (data, replica pair, dummy columns) and 44 um of line, 0.29 ns rise at ss_cold (extracted core)
 XWN0 wwl_en dec0 wwn0 vvdd vdd vss tapram_wl_nand2 wn=0.84 wp=0.84
-XWI0 wwn0 wwl0 vvdd vdd vss tapram_wl_inv wn=1 wp=2.5  ; 18 write gates and 63 um of line, about 150 ps at ss_cold, PMOS 2.5x for the rising edge
+XWI0 wwn0 wwl0 vvdd vdd vss tapram_wl_inv wn=1 wp=2.5  ; 20 write gates and 44 um of line, 0.22 ns rise at ss_cold (extracted core), PMOS 2.5x for the rising edge
 
 * ROW 1
 XRN1 rwl_en dec1 rn1 vvdd vdd vss tapram_wl_nand2 wn=0.84 wp=0.84

@@ -111,6 +111,23 @@ def wake():
     return program
 
 
+def powerup():
+    """The first write to row 15 after power-up, with its replica pair at 0 V, then its first read.
+
+    The write and the read come back to back from the first cycle after ready, so the wake's
+    refresh pass, which takes only idle cycles, cannot reach row 15 before them.
+    """
+    program = Program()
+    program.power_up()
+    program.add(addr=15, din=POWERUP_WORD, we=1)
+    program.add(addr=15, re=1)
+    program.add(2)
+    return program
+
+
+POWERUP_WORD = 0xA5C3
+
+
 def walking_one(row):
     return 1 << row
 
@@ -172,7 +189,8 @@ def sleep_word(row):
     return (0x1234 * (row + 1)) & WORD
 
 
-PROGRAMS = {"access": access, "wake": wake, "pattern": pattern, "active_power": active_power, "sleep_power": sleep_power}
+PROGRAMS = {"access": access, "wake": wake, "pattern": pattern, "active_power": active_power, "sleep_power": sleep_power,
+            "powerup": powerup}
 
 
 def main(argv=None):

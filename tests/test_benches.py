@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tapram import measure, raw, stimulus
-from tapram.benches import common, pattern, sleep_power
+from tapram.benches import common, pattern, powerup, sleep_power
 
 VDD = 1.8
 
@@ -138,3 +138,24 @@ def test_timed_passes_leave_out_the_power_up():
     found = pattern.timed_passes(time, header, sleep_n, VDD, 0.2e-6)
     assert found == pytest.approx([2.4e-6], abs=2e-9)
     assert len(pattern.timed_passes(time, header, sleep_n, VDD, 0.0)) == 2
+
+
+# POWER-UP STROBE
+def test_a_strobe_counts_only_in_its_own_read_phase():
+    time = np.linspace(0, 200e-9, 4001)
+    strobe = pulse(time, 106e-9, width=2e-9)
+    assert powerup.strobed(time, strobe, 100e-9, VDD)
+    assert not powerup.strobed(time, strobe, 50e-9, VDD)
+    assert not powerup.strobed(time, strobe, 150e-9, VDD)
+
+
+def test_a_strobe_below_half_the_supply_does_not_count():
+    time = np.linspace(0, 200e-9, 4001)
+    assert not powerup.strobed(time, 0.45 * pulse(time, 106e-9), 100e-9, VDD)
+    assert powerup.strobed(time, 0.55 * pulse(time, 106e-9), 100e-9, VDD)
+
+
+def test_a_read_phase_outside_the_run_fails():
+    time = np.linspace(0, 200e-9, 4001)
+    with pytest.raises(measure.MeasureError):
+        powerup.strobed(time, pulse(time, 106e-9), 300e-9, VDD)

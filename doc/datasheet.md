@@ -76,6 +76,7 @@ Every pin is in the always-on domain except vref, which feeds the gated columns.
 - The write pulse starts at the falling edge of clk and is self-timed (at most 20 ns at ss_cold, at least 8 ns at ff_hot).
 - ready falls at the edge that samples sleep_n low. It rises at the edge that samples pgood high after a wake, and the first access may be sampled at the next edge.
 - After power-up the macro needs one wake before its first access: sleep_n low for two cycles, then high. That wake loads every state register but the refresh row, which has no reset because a pass of 16 rows may start at any row, and ready rises after it as after any wake. Until then ready is low from the first edge that samples sleep_n low, whatever the flops held at power-up.
+- Data is undefined after power-up until each row has been written. A row's replica pair can power up near 0 V, and then the first access to that row does not strobe: no latch decides, dout keeps its word, and the write phase writes the column latches' old word into the row (din on a write or a swap) while its pulse writes the replica pair. The row's next access strobes and reads normally. Write every row once after the power-up wake before relying on a read. Project row `powerup_second_read` holds this at ss_cold and fs_hot (bench powerup: every replica pair at 0 V, a write of a5c3 to row 15, then its read).
 - ready does not fall awake. Refresh uses idle cycles only, so an access is never refused.
 
 ### Cycle diagram
