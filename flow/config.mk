@@ -12,6 +12,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# PORT BUFFERS
+# The stock port buffer, clkdlybuf4s15_1, rises much slower than it falls at the slow corner, and
+# repair only swaps it within its own footprint. A plain buffer lets repair size the row and
+# tog drivers to the skew checks.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
@@ -23,3 +29,4 @@ export SETUP_SLACK_MARGIN     = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(TAPRAM_ROOT)/flow/post_cts.tcl
 export TAPRAM_SDC             = $(SDC_FILE)
+export TAPRAM_SKEW_SDC        = $(TAPRAM_ROOT)/flow/skew.sdc

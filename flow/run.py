@@ -19,6 +19,16 @@ CORNERS = {
 }
 SLACK = re.compile(r"(?m)^(setup|hold)_slack_ns = (-?\d+(?:\.\d+)?)$")
 UNCHECKED = re.compile(r"(?m)^(unclocked|unconstrained|loops|generated_clock_errors) = (\d+)$")
+SKEW = re.compile(r"(?m)^(skew_check_ends|skew_slack_ns|row_tog_skew_ns|row_tog_arrival_min_ns|row_tog_arrival_max_ns) = (-?\d+(?:\.\d+)?)$")
+SKEW_CHECK_ENDS = 40  # five ports, four related ports each, rising and falling
+CORNER_FIGURES = [
+    ("setup", "setup_slack_{}_ns", min),
+    ("hold", "hold_slack_{}_ns", min),
+    ("skew_slack", "skew_slack_{}_ns", min),
+    ("skew", "row_tog_skew_{}_ns", max),
+    ("earliest", "row_tog_arrival_earliest_{}_ns", min),
+    ("latest", "row_tog_arrival_latest_{}_ns", max),
+]
 
 
 class FlowError(Exception):
@@ -67,9 +77,10 @@ def route_violations(work):
 
 
 def timing(work, library):
-    """(setup, hold) worst slack in ns on the routed result with one Liberty file loaded."""
+    """Worst slacks, row and tog skew and their arrival window in ns, on the routed result with one Liberty file loaded."""
     base = results(work)
-    files = {"ODB": base / "6_final.odb", "SPEF": base / "6_final.spef", "LIBERTY": KIT_LIB / library}
+    files = {"ODB": base / "6_final.odb", "SPEF": base / "6_final.spef", "LIBERTY": KIT_LIB / library,
+             "SKEW_SDC": FLOW / "skew.sdc"}
     for name, path in files.items():
         if not path.exists():
             raise FlowError(f"no {name.lower()} at {path}")
@@ -80,7 +91,8 @@ def timing(work, library):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\[?ERROR", done.stdout + done.stderr):
         raise FlowError(f"OpenSTA failed on {library}, see {log}")
-    return read_sta(done.stdout, log)
+    setup, hold = read_sta(done.stdout, log)
+    return dict(setup=setup, hold=hold, **read_skew(done.stdout, log))
 
 
 def read_sta(output, log):
@@ -98,17 +110,42 @@ def read_sta(output, log):
     return slack["setup"], slack["hold"]
 
 
+def read_skew(output, log):
+    """Worst row and tog data check slack, the skew it measures, and the ports' arrival window."""
+    found = {}
+    for name, value in SKEW.findall(output):
+        if name in found:
+            raise FlowError(f"two {name} lines in {log}")
+        found[name] = float(value)
+    if len(found) != 5:
+        raise FlowError(f"the row and tog skew check cannot be read from {log}")
+    if found["skew_check_ends"] != SKEW_CHECK_ENDS:
+        raise FlowError(f"{found['skew_check_ends']:.0f} row and tog data checks in {log}, not {SKEW_CHECK_ENDS}")
+    skew = found["row_tog_skew_ns"]
+    earliest, latest = found["row_tog_arrival_min_ns"], found["row_tog_arrival_max_ns"]
+    # The check credits the shared clock path, so its skew can never exceed the raw window.
+    if not 0 < earliest <= latest or skew > latest - earliest + 0.001:
+        raise FlowError(f"row and tog skew {skew} ns does not fit their arrival window {earliest} to {latest} ns in {log}")
+    return dict(skew_slack=found["skew_slack_ns"], skew=skew, earliest=earliest, latest=latest)
+
+
+def corner_figures(corner, timings):
+    """The corner's figures, each the worse of its Liberty files' timing."""
+    return {name.format(corner): worse(found[key] for found in timings) for key, name, worse in CORNER_FIGURES}
+
+
 def main():
     work = work_folder()
     try:
         run_orfs(work)
         figures = {"route_violations": route_violations(work)}
         for corner, libraries in CORNERS.items():
-            slacks = [timing(work, library) for library in libraries]
-            for library, (setup, hold) in zip(libraries, slacks):
-                print(f"{Path(library).stem}: setup {setup:.3f} ns, hold {hold:.3f} ns")
-            figures[f"setup_slack_{corner}_ns"] = min(setup for setup, _ in slacks)
-            figures[f"hold_slack_{corner}_ns"] = min(hold for _, hold in slacks)
+            timings = [timing(work, library) for library in libraries]
+            for library, found in zip(libraries, timings):
+                print(f"{Path(library).stem}: setup {found['setup']:.3f} ns, hold {found['hold']:.3f} ns, "
+                      f"row and tog skew {found['skew']:.3f} ns (check slack {found['skew_slack']:.3f} ns), "
+                      f"arrival {found['earliest']:.3f} to {found['latest']:.3f} ns")
+            figures.update(corner_figures(corner, timings))
     except (FlowError, subprocess.TimeoutExpired, KeyError, ValueError) as error:
         sys.exit(f"flow: {error}")
     for name, value in figures.items():

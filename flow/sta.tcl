@@ -44,3 +44,42 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 puts "setup_slack_ns = [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
+
+# ROW AND TOG SKEW
+# The data checks are read only now, so that the setup and hold figures above keep to the
+# registers and ports.
+source $::env(SKEW_SDC)
+set earliest {}
+set latest {}
+foreach port $skew_ports {
+  set pin [sta::get_port_pin $port]
+  set line "arrival [get_full_name $port]"
+  foreach edge {rise fall} {
+    set early [get_property $pin arrival_min_$edge]
+    set late [get_property $pin arrival_max_$edge]
+    append line " $edge [format %.3f $early] to [format %.3f $late] ns"
+    lappend earliest $early
+    lappend latest $late
+  }
+  puts $line
+}
+
+set ends 0
+set worst {}
+foreach end [find_timing_paths -to $skew_ports -path_delay max -group_path_count 1000 -endpoint_path_count 100] {
+  if {![$end is_data_check]} { continue }
+  set margin [sta::time_sta_ui [$end margin]]
+  if {abs($margin + $skew_budget) > 1e-6} {
+    error "data check at [get_full_name [$end pin]] has margin $margin ns, not -$skew_budget ns"
+  }
+  set slack [sta::time_sta_ui [$end slack]]
+  if {$worst == {} || $slack < $worst} { set worst $slack }
+  incr ends
+}
+report_checks -to $skew_ports -path_delay max -format full_clock_expanded -digits 3
+
+puts "skew_check_ends = $ends"
+puts "skew_slack_ns = [format %.4f $worst]"
+puts "row_tog_skew_ns = [format %.4f [expr {$skew_budget - $worst}]]"
+puts "row_tog_arrival_min_ns = [format %.4f [tcl::mathfunc::min {*}$earliest]]"
+puts "row_tog_arrival_max_ns = [format %.4f [tcl::mathfunc::max {*}$latest]]"

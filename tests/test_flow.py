@@ -58,3 +58,53 @@ def test_slack_keeps_its_sign():
 def test_sta_output_that_cannot_be_read_fails(output):
     with pytest.raises(flow.FlowError):
         flow.read_sta(output, "log")
+
+
+SKEW = """skew_check_ends = 40
+skew_slack_ns = 0.0793
+row_tog_skew_ns = 0.1707
+row_tog_arrival_min_ns = 2.0636
+row_tog_arrival_max_ns = 2.3618
+"""
+
+
+def test_skew_check_is_read():
+    assert flow.read_skew(CLEAN + SKEW, "log") == {"skew_slack": 0.0793, "skew": 0.1707, "earliest": 2.0636, "latest": 2.3618}
+
+
+def test_negative_skew_slack_keeps_its_sign():
+    output = (SKEW.replace("0.0793", "-0.1117").replace("0.1707", "0.3617")
+              .replace("2.0636", "2.1930").replace("2.3618", "2.6806"))
+    assert flow.read_skew(output, "log")["skew_slack"] == -0.1117
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    SKEW.replace("skew_slack_ns = 0.0793\n", ""),
+    SKEW.replace("row_tog_arrival_max_ns = 2.3618\n", ""),
+    SKEW.replace("skew_slack_ns = 0.0793", "skew_slack_ns = 0.0793 ns"),
+    SKEW.replace("row_tog_skew_ns = 0.1707", "row_tog_skew_ns = nan"),
+    SKEW.replace("skew_check_ends = 40", "skew_check_ends = 32"),
+    SKEW + "skew_slack_ns = 0.2000\n",
+    SKEW.replace("row_tog_skew_ns = 0.1707", "row_tog_skew_ns = 0.4000"),
+    SKEW.replace("row_tog_arrival_min_ns = 2.0636", "row_tog_arrival_min_ns = 2.5000"),
+])
+def test_skew_output_that_cannot_be_read_fails(output):
+    with pytest.raises(flow.FlowError):
+        flow.read_skew(output, "log")
+
+
+COLD = {"setup": 22.03, "hold": 0.83, "skew_slack": 0.079, "skew": 0.171, "earliest": 2.064, "latest": 2.362}
+HOT = {"setup": 22.38, "hold": 0.79, "skew_slack": 0.098, "skew": 0.152, "earliest": 1.931, "latest": 2.204}
+
+
+@pytest.mark.parametrize("timings", [[COLD, HOT], [HOT, COLD]])
+def test_corner_takes_the_worse_temperature(timings):
+    assert flow.corner_figures("slow", timings) == {
+        "setup_slack_slow_ns": 22.03,
+        "hold_slack_slow_ns": 0.79,
+        "skew_slack_slow_ns": 0.079,
+        "row_tog_skew_slow_ns": 0.171,
+        "row_tog_arrival_earliest_slow_ns": 1.931,
+        "row_tog_arrival_latest_slow_ns": 2.362,
+    }
