@@ -74,6 +74,16 @@ crossings: layout
 	signoff extract signoff/tapram_array.toml
 	$(PYTHON) -m tapram.crossings -j 2
 
+# SKEW SWEEP
+# Outside CI: the read of rows 7 and 15 with tog moved against the row bits from -1 to +1 ns at
+# tt, ff_hot and sf_cold, and with the core's clk late by 0 to 2 ns at ff_hot, on the extracted
+# core. The tables land in build/skew/ (design note "Read enable against sequencer skew").
+.PHONY: skew-sweep
+skew-sweep: layout
+	signoff extract signoff/tapram_array.toml
+	$(PYTHON) -m tapram.skew --sweep tog -j 3
+	$(PYTHON) -m tapram.skew --sweep clk -j 3
+
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests

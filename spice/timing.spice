@@ -58,6 +58,13 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 XMP y a vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lslow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
+* Both devices long, so both edges are slow. In a pair every edge passes one long NMOS and
+* one long PMOS, and the delay follows both devices over process and temperature.
+.subckt tapram_tim_slow a y vvdd vdd vss lslown=1.8 lslowp=0.7
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lslown} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP y a vvdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lslowp} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
 .subckt tapram_timing clk act uread tog dtog rbl_rep pre_b rwl_en wwl_en sa_en wphase rep_x ur_en vvdd vdd vss
 
 * CLOCK
@@ -68,16 +75,24 @@ XCB ck_b ck vvdd vdd vss tapram_tim_inv wn=0.84 wp=1.68
 XPI clk pn vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
 XPB pn pre_b vvdd vdd vss tapram_tim_inv wn=1.5 wp=3  ; 17 precharge PMOS gates and 60 um of line
 
+* SKEW GUARD
+* dtog is delayed on both edges ahead of the latch. tog may then lead the row bits, and the
+* core's clk may lag tog, by up to three times the skew the flow guarantees on those outputs.
+XG1 dtog dg1 vvdd vdd vss tapram_tim_slow lslown=1.8 lslowp=0.7  ; with XG2 0.78 ns at ff_hot, 1.0 ns at tt, 1.6 ns at ss_cold
+XG2 dg1 dg2 vvdd vdd vss tapram_tim_slow lslown=1.8 lslowp=0.7
+XG3 dg2 dg3 vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84  ; square the slow edge
+XG4 dg3 dlate vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
+
 * ADDRESS SETTLED
-* dtog is held in a static latch that is open while clk is low. After the rising
-* edge the latch holds the old dtog, so settled rises only when the dummy decode
-* row has toggled dtog.
-XTI dtog lm ck_b ck vdd vss tapram_tim_tg
+* dlate is held in a static latch that is open while clk is low. After the rising
+* edge the latch holds the old value, so settled rises only when the dummy decode
+* row has toggled dtog and the guard has passed it on.
+XTI dlate lm ck_b ck vdd vss tapram_tim_tg
 XLA lm lb vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
 XLB lb lt vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
 XTF lt lm ck ck_b vdd vss tapram_tim_tg
-XDB dtog db vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
-XSX dtog lt db lb settled vvdd vdd vss tapram_tim_aoi22 wn=0.84 wp=1.68
+XDB dlate db vvdd vdd vss tapram_tim_inv wn=0.42 wp=0.84
+XSX dlate lt db lb settled vvdd vdd vss tapram_tim_aoi22 wn=0.84 wp=1.68
 
 * READ WORD-LINE ENABLE
 XRA settled ck act ra vvdd vdd vss tapram_tim_nand3 wn=1.26 wp=0.84

@@ -46,7 +46,8 @@ LOCKED = [
 # Each deck's figures against the budgets that the blocks were designed to (figure, lowest,
 # highest; a bound may be written against the crossing's supply, as "vdd-0.25"). A data-0 bitline
 # above the supply at the strobe was kicked by a write bitline rising in the read phase. A figure missing
-# from a deck's output counts as a miss, as does any FAIL line.
+# from a deck's output counts as a miss, as does any FAIL line. A figure without bounds is only
+# required to be there (the replica detector's trip is recorded, not bounded).
 BUDGETS = {
     "aon_tt": [("t_wbl_fall_ns", None, 2.0), ("t_wbl_rise_ns", None, 2.0), ("v_rwl_sleep_mv", None, 50.0),
                ("v_wbl_sleep_drop_mv", None, 50.0)],
@@ -57,7 +58,7 @@ BUDGETS = {
                         ("unselected_wwl_v", None, 0.1), ("unselected_rwl_v", None, 0.1)],
     "timing_pulse": [("tw_ns", 8.0, 20.0), ("t_wphase_off_ns", 0.3, None), ("t_wphase_early_ns", 2.0, None)],
     "timing_read": [("skew_sa_ps", None, 200.0), ("vbl1_v", None, "vdd-0.25"), ("vbl0_v", "vdd-0.15", "vdd+0.05"),
-                    ("old15_v", None, 0.05), ("old7_v", None, 0.05)],
+                    ("old15_v", None, 0.05), ("old7_v", None, 0.05), ("vdet_frac", None, None), ("vrep_frac", None, None)],
     "header": [("t_startup_ns", None, 100.0), ("t_pgood_ns", None, 100.0), ("i_inrush_ma", None, 5.0)],
 }
 

@@ -8,6 +8,7 @@
 .include ../../spice/column.spice
 .param vsup=1.8
 .temp 25
+.options klu
 
 * SUPPLIES
 * vvdd comes from a source here, standing in for the header
@@ -305,6 +306,11 @@ else
   echo "RESULT skew_sa_ps = $&skew_sa_ps"
   echo "RESULT vdet_v = $&vdet"
   echo "RESULT vrep_v = $&vrep"
+  * replica detector trip as a fraction of vvdd
+  let vdet_frac = vdet / v(vvdd)[0]
+  echo "RESULT vdet_frac = $&vdet_frac"
+  let vrep_frac = vrep / v(vvdd)[0]
+  echo "RESULT vrep_frac = $&vrep_frac"
   echo "RESULT vbl1_v = $&vbl1"
   echo "RESULT vbl0_v = $&vbl0"
   echo "RESULT old15_v = $&old15"

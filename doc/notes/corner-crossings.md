@@ -12,7 +12,7 @@ The sign-off corners pair slow devices with cold and fast devices with hot. The 
 
 ## Results
 
-All 56 deck runs are within budget. The table gives the worst figure of each deck over the seven crossings. Most decks were run on the tree of commit 9c68d49, column_logic on d306622, and timing_pulse and timing_read on 94be16f, after the write phase was moved inside the precharge phase.
+All 56 deck runs are within budget. The table gives the worst figure of each deck over the seven crossings. Most decks were run on the tree of commit 9c68d49, column_logic on d306622, and timing_pulse on 94be16f, after the write phase was moved inside the precharge phase. timing_read was rerun on the tree of commit 57225dc with the skew guard in the timing block (design note "Read enable against sequencer skew"), and its rows are from that run.
 
 | Deck | Figure | Worst over the crossings | Budget |
 |---|---|---|---|
@@ -28,14 +28,16 @@ All 56 deck runs are within budget. The table gives the worst figure of each dec
 | timing_pulse | write pulse | 8.43 ns (ff_0c_1v98_rc_high) to 18.36 ns (ss_0c_1v62_rc_low) | 8 to 20 ns |
 | timing_pulse | WWL at 0.2 V to wphase closing | 0.56 ns (ff_0c_1v98_rc_high) | at least 0.3 ns |
 | timing_pulse | wphase closing to the read phase | 4.17 ns (ss_0c_1v62_rc_low) | at least 2 ns |
-| timing_read | strobe skew across the columns | 2.8 ps | at most 200 ps |
-| timing_read | data-1 bitline at the strobe | 0.954 V at 1.62 V (fs_0c_1v62) | at most vdd - 0.25 V |
-| timing_read | data-0 bitline at the strobe | 1.640 V (ff_70c_1v62_rc_high) to 41 mV above the supply (fs_70c_1v62) | vdd - 0.15 V to vdd + 0.05 V |
-| timing_read | old row's RWL while the new row decodes | 1.2 mV | at most 50 mV |
+| timing_read | strobe skew across the columns | 2.9 ps (ff_0c_1v98_rc_high) | at most 200 ps |
+| timing_read | data-1 bitline at the strobe | 0.798 V at 1.62 V (fs_70c_1v62) | at most vdd - 0.25 V |
+| timing_read | data-0 bitline at the strobe | 6 mV (sf_70c_1v62) to 40 mV (fs_70c_1v62) above the supply | vdd - 0.15 V to vdd + 0.05 V |
+| timing_read | old row's RWL while the new row decodes | 1.3 mV | at most 50 mV |
+| timing_read | replica detector trip, as a fraction of vvdd | 0.33 (sf_0c_1v62) to 0.54 (fs_70c_1v62) | recorded, no bound |
+| timing_read | clk to RWL at 50 % | 1.80 ns (ff_0c_1v98_rc_high) to 3.29 ns (ss_0c_1v62_rc_low) | not budgeted |
 | header | start-up, pgood | 12.7 ns, 55.2 ns | at most 100 ns each |
 | header | inrush | 0.69 mA (ff_0c_1v98_rc_high) | at most 5 mA |
 
-The replica detector fires at 0.30 (sf_0c_1v62) to 0.52 (fs_70c_1v62) of vvdd, not at the half that the plan assumed. This is listed in signoff/pending with the margin that the strobe keeps.
+The replica detector fires at 0.33 (sf_0c_1v62) to 0.54 (fs_70c_1v62) of vvdd, not at the half that the plan assumed. The deck prints the trip and the replica bitline at the strobe as fractions of vvdd, and the table of every crossing is in the design note "Replica detector firing late". This is listed in signoff/pending with the margin that the strobe keeps.
 
 ## What the crossings found
 
@@ -43,4 +45,21 @@ The first timing_read runs on the extracted core put a data-0 bitline 247 mV abo
 
 Every other block met its budget at every crossing as first drawn, so nothing else was mended.
 
-The 11.4 fF load on the replica bitline (design note "Strobe too early for a weak data 1") came after these runs, and the block decks were not rerun at the crossings with it. The sign-off corners were run with it in CI (README).
+The 11.4 fF load on the replica bitline (design note "Strobe too early for a weak data 1") came after these runs. Of the block decks only timing_read has been rerun at the crossings with it, in the run with the skew guard, and it was within budget at all seven crossings and all five sign-off corners. The sign-off corners were run with it in CI (README).
+
+## timing_read with the skew guard
+
+| Crossing or corner | clk to RWL at 50 % (ns) | clk to strobe at column 0 (ns) | Data-1 bitline at the strobe (V) | Data-0 bitline at the strobe (V) |
+|---|---|---|---|---|
+| tt | 2.31 | 3.09 | 0.544 | 1.811 |
+| ss_cold | 3.29 | 5.49 | 0.542 | 1.655 |
+| ff_hot | 1.83 | 2.29 | 0.569 | 1.987 |
+| sf_cold, sf_0c_1v62 | 3.03 | 4.04 | 0.338 | 1.644 |
+| fs_hot, fs_70c_1v62 | 2.72 | 4.13 | 0.798 | 1.660 |
+| ss_0c_1v62_rc_low | 3.29 | 5.31 | 0.623 | 1.654 |
+| ff_70c_1v62_rc_high | 2.43 | 3.26 | 0.527 | 1.647 |
+| ff_0c_1v98_rc_high | 1.80 | 2.29 | 0.425 | 1.990 |
+| sf_70c_1v62 | 2.93 | 3.82 | 0.362 | 1.626 |
+| fs_0c_1v62 | 2.70 | 4.95 | 0.779 | 1.649 |
+
+At the sign-off corners the guard adds 0.76 ns (ff_hot) to 1.62 ns (ss_cold) before the word line rises. Every read returned the written data and no old row's RWL rose above 1.5 mV. Runs: `python3 -m tapram.crossings --locked timing_read` and `python3 -m tapram.crossings timing_read`, extracted core, other blocks from their schematics. The deck now uses KLU, which took a run at tt from 11.7 minutes to about 2.

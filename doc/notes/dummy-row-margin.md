@@ -18,3 +18,6 @@ The 10 fF was an ideal capacitor doing a design job, and it kept its value while
 
 Four gate inputs gave 38, 60 and 27 ps at the first three corners, less than the capacitor, so we took six.
 
+## Not enough against sequencer skew
+
+The 41 to 86 ps of the dummy row, with about 0.3 ns of latch, XOR and enable gates, covers the decode when tog and the row bits change together. The skew sweep deck showed that a tog leading the row bits by 0.4 ns at ff_hot (0.5 ns at tt) already opens the old row's RWL, and a clk 0.75 ns late at ff_hot loses the read. The dummy row itself is unchanged. dtog now passes a skew guard of long-device stages in the timing block before the latch, which adds 0.76 to 1.62 ns over the sign-off corners (design note "Read enable against sequencer skew"). decoder_delay was not rerun, because the decoder did not change.
