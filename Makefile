@@ -96,6 +96,39 @@ JOBS    ?= 3
 sleep-corners: all
 	signoff sim signoff/tapram.toml sleep_power --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/signoff/sleep_corners
 
+# MARGIN AT THE CROSSINGS
+# Outside CI: the margin bench at every corner and at the crossings that signoff sim reaches, in
+# both brackets of the 1, and 30 samples of the own-write bracket where the strobe comes earliest
+# or the 1 is weakest. R and C follow the named corner at a crossing. A signoff sim that fails still
+# lets the others run, and the summary then fails on its missing figures. The table lands in
+# build/margin_crossings/summary.md (design note "Read margin bracket of the 1").
+MARGIN_RUNS := $(BUILD)/margin_crossings
+MARGIN_SIM  := signoff sim signoff/tapram.toml margin -j $(JOBS)
+margin_run   = -$(MARGIN_SIM) --at own_write_replica=$(1) $(3) --out $(MARGIN_RUNS)/$(2)
+COLD_PAIR   := fs_hot,ff_hot
+
+.PHONY: margin-crossings margin-crossings-nominal margin-crossings-sampled
+
+margin-crossings: margin-crossings-nominal margin-crossings-sampled
+	$(PYTHON) -m tapram.margin_summary $(MARGIN_RUNS)/nominal_*/ $(MARGIN_RUNS)/sampled_*/ --limit 50 --out $(MARGIN_RUNS)/summary.md
+
+margin-crossings-nominal: layout
+	$(call margin_run,0,nominal_present_corners,--samples 0 --corner $(CORNERS))
+	$(call margin_run,0,nominal_present_0c,--samples 0 --corner $(COLD_PAIR) --at temp=0)
+	$(call margin_run,0,nominal_present_sf_70c,--samples 0 --corner sf_cold --at temp=70)
+	$(call margin_run,0,nominal_present_ff_1v62,--samples 0 --corner ff_hot --at vdd=1.62)
+	$(call margin_run,1,nominal_own_corners,--samples 0 --corner $(CORNERS))
+	$(call margin_run,1,nominal_own_0c,--samples 0 --corner $(COLD_PAIR) --at temp=0)
+	$(call margin_run,1,nominal_own_sf_70c,--samples 0 --corner sf_cold --at temp=70)
+	$(call margin_run,1,nominal_own_ff_1v62,--samples 0 --corner ff_hot --at vdd=1.62)
+	$(PYTHON) -m tapram.margin_summary $(MARGIN_RUNS)/nominal_*/ --limit 50 --out $(MARGIN_RUNS)/nominal.md
+
+margin-crossings-sampled: layout
+	$(call margin_run,1,sampled_own_fs_hot,--corner fs_hot)
+	$(call margin_run,1,sampled_own_fs_0c,--corner fs_hot --at temp=0)
+	$(call margin_run,1,sampled_own_sf_cold,--corner sf_cold)
+	$(call margin_run,1,sampled_own_ff_1v62,--corner ff_hot --at vdd=1.62)
+
 # DATASHEET PLOTS
 # From the values of a signoff run of both configurations (set DATASHEET_RUN to another build
 # folder), the header bench at tt and ss_cold, and the model's droop records.

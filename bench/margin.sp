@@ -1,5 +1,6 @@
 tapram margin: column slice written and read through the decoder, word-line drivers and timing block
 .param vdd=1.8 vref_drop=0.2
+.param own_write_replica=0
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/decoder.spice
@@ -45,6 +46,10 @@ riso iso_s iso 1k
 rhdr hdr_s hdr_en 1k
 rref vref_s vref 1k
 
+* BRACKET SWITCH
+* The control section reads own_write_replica back from this source.
+vown own_flag 0 {own_write_replica}
+
 * POWER
 xheader hdr_en vvdd pgood vdd vss tapram_header
 
@@ -88,8 +93,8 @@ vleak leak 0 {vdd/2}
 * STORED DATA
 * Start levels of the write transient: row 0 holds 1 in column 0 and row 15 holds 1, so the
 * writes move both cells. The control section puts the written levels here before the reads.
-.param sn_row0=1 sn_row15=1 rep_row0_a=0.5 rep_row0_b=0.5 rep_row15_a=0.5 rep_row15_b=0.5
-.ic v(xarray.xc0_0.sn)={sn_row0} v(xarray.xc15_0.sn)={sn_row15}
+.param sn_row0=1 sn_row15=1 sn_read_one=1 rep_row0_a=0.5 rep_row0_b=0.5 rep_row15_a=0.5 rep_row15_b=0.5
+.ic v(xarray.xc0_0.sn)={sn_read_one} v(xarray.xc15_0.sn)={sn_row15}
 .ic v(xarray.xc0_1.sn)={sn_row15} v(xarray.xc15_1.sn)={sn_row0}
 .ic v(xarray.xrep0.sna)={rep_row0_a} v(xarray.xrep0.snb)={rep_row0_b}
 .ic v(xarray.xrep15.sna)={rep_row15_a} v(xarray.xrep15.snb)={rep_row15_b}
@@ -100,7 +105,7 @@ vleak leak 0 {vdd/2}
 
 .control
 set num_threads=1
-save clk sa_en rbl0 q0 rwl0 rwl15 wwl0 vdd vleak#branch
+save clk sa_en rbl0 q0 rwl0 rwl15 wwl0 vdd vvdd vleak#branch
 save xarray.xc0_0.sn xarray.xc15_0.sn xarray.xrep0.sna xarray.xrep0.snb xarray.xrep15.sna xarray.xrep15.snb
 let vcorner = @vhdr[dc]
 set vcorner = "$&vcorner"
@@ -108,14 +113,18 @@ let half = vcorner/2
 set half = "$&half"
 let tenth = vcorner/10
 set tenth = "$&tenth"
+let settled = vcorner*0.9
+set q_high = "$&settled"
 let vnom = @vref[dc]
 set vnom = "$&vnom"
+let own_write = @vown[dc]
 set good = 1
 
 * WRITE
 * Cycle 1 writes 0 into row 0 at 1.98 V, which leaves the replicas of row 0 at their highest
 * level. The supply then falls to the corner's own. Cycle 2 writes 1 into row 0 over that 0,
-* and cycle 3 writes 0 into row 15, whose replicas are then fresh at the corner's supply.
+* which also takes its replicas through 0 to the corner's level, and cycle 3 writes 0 into
+* row 15, whose replicas are then fresh at the corner's supply.
 * tog stays low, so no read word line opens and the cycles only write.
 alter @vsup[pwl] = [ 0 1.98 46.5n 1.98 49.5n $vcorner ]
 alter @vclk[pwl] = [ 0 0 2n 0 2.1n $vcorner 27n $vcorner 27.1n 0 52n 0 52.1n $vcorner 77n $vcorner 77.1n 0 102n 0 102.1n $vcorner 127n $vcorner 127.1n 0 ]
@@ -132,15 +141,21 @@ let sn_zero = 9
 let rep_fresh_a = -1
 let rep_fresh_b = -1
 let i_leak = 1
+let rep_own_a = -1
+let rep_own_b = -1
+let wwl_closed_own = 1
 meas tran rep_high_a find v(xarray.xrep0.sna) at=46n
 meas tran rep_high_b find v(xarray.xrep0.snb) at=46n
 meas tran wwl_closed when v(wwl0)=0.05 fall=1
+meas tran rep_own_a find v(xarray.xrep0.sna) at=101.5n
+meas tran rep_own_b find v(xarray.xrep0.snb) at=101.5n
+meas tran wwl_closed_own when v(wwl0)=0.05 fall=2
 meas tran sn_one find v(xarray.xc0_0.sn) at=151.5n
 meas tran sn_zero find v(xarray.xc15_0.sn) at=151.5n
 meas tran rep_fresh_a find v(xarray.xrep15.sna) at=151.5n
 meas tran rep_fresh_b find v(xarray.xrep15.snb) at=151.5n
 meas tran i_leak find i(vleak) at=151.5n
-if wwl_closed > 45.5e-9 or rep_high_a < 0 or rep_high_b < 0 or sn_one < 0 or sn_zero > 1 or rep_fresh_a < 0 or rep_fresh_b < 0 or i_leak > 0.5
+if wwl_closed > 45.5e-9 or wwl_closed_own > 101e-9 or rep_high_a < 0 or rep_high_b < 0 or rep_own_a < 0 or rep_own_b < 0 or sn_one < 0 or sn_zero > 1 or rep_fresh_a < 0 or rep_fresh_b < 0 or i_leak > 0.5
   echo "margin: a write level could not be measured"
   set good = 0
 end
@@ -162,17 +177,41 @@ set v_droop_mv = "$&droop_mv"
 echo "written levels: 1 at $v_sn_one V, 0 at $v_sn_zero V"
 echo "replicas: row 0 at $v_rep_high_a and $v_rep_high_b V, row 15 at $v_rep_low_a and $v_rep_low_b V after $v_droop_mv mV of droop"
 
+* BRACKET OF THE 1
+* The default reads the 1 against replicas at their 1.98 V level, a state that no access
+* leaves, because every pulse that writes the data takes its replicas through 0 to the same
+* supply's level. own_write_replica=1 reads it against the replicas of its own write, with the
+* droop bound taken off the data alone: its WBL sits low through other rows' writes of 0, the
+* replica's only in its 0 phase.
+if own_write > 0.5
+  set v_rep_one_a = "$&rep_own_a"
+  set v_rep_one_b = "$&rep_own_b"
+  let sn_read = sn_one - droop
+  set bracket = "own-write"
+else
+  set v_rep_one_a = "$v_rep_high_a"
+  set v_rep_one_b = "$v_rep_high_b"
+  let sn_read = sn_one
+  set bracket = "present"
+end
+set v_sn_read = "$&sn_read"
+echo "read of the 1, $bracket bracket: replicas at $v_rep_one_a and $v_rep_one_b V, data 1 at $v_sn_read V"
+
 echo "write transient:"
 rusage time traniter tranpoints totiter
 
 * READS FROM THE WRITTEN LEVELS
+* q is read 8 ns after the clock edge. The strobe must cross half the supply by 59 ns, which
+* leaves the column's 1 ns from strobe to q, and q must sit within a tenth of a rail. A strobe
+* too late for the window otherwise reads as a 0, and a weak replica pair strobes that late.
 * reset parses the deck again, which restores its own sources and default parameters, so the
 * corner's supply is set again with the levels.
 alterparam vdd = $vcorner
 alterparam sn_row0 = $v_sn_one
 alterparam sn_row15 = $v_sn_zero
-alterparam rep_row0_a = $v_rep_high_a
-alterparam rep_row0_b = $v_rep_high_b
+alterparam sn_read_one = $v_sn_read
+alterparam rep_row0_a = $v_rep_one_a
+alterparam rep_row0_b = $v_rep_one_b
 alterparam rep_row15_a = $v_rep_low_a
 alterparam rep_row15_b = $v_rep_low_b
 reset
@@ -199,30 +238,42 @@ repeat 3
     let mid = ($lo + $hi)/2
     set mid = "$&mid"
     alter vref dc = $mid
-    tran 20p 57.5n 0 1n
+    tran 20p 60n 0 1n
     let qz = 9
-    meas tran qz find v(q0) at=57.5n
+    meas tran qz find v(q0) at=60n
     if $first > 0
       let peak = 0
       let t_zero = -1
       let rbl_zero = -1
       let old_zero = 9
       let supply = 0
-      meas tran peak max v(sa_en) from=52n to=57.5n
+      let vvdd_strobe = -1
+      let vvdd_low = -1
+      let t_strobe = 1
+      meas tran peak max v(sa_en) from=52n to=60n
       meas tran t_zero when v(sa_en)=$tenth rise=1 from=52n
+      meas tran t_strobe when v(sa_en)=$half rise=1 from=52n
       meas tran rbl_zero find v(rbl0) at=t_zero
       meas tran old_zero max v(rwl0) from=52.5n to=57.5n
       meas tran supply find v(vdd) at=1n
-      if peak < $half or rbl_zero < 0 or old_zero > 1 or abs(supply - $vcorner) > 0.001
-        echo "margin: no strobe, wrong supply or failed measure in the read of the 0"
+      meas tran vvdd_strobe find v(vvdd) at=t_zero
+      let t_settled = t_zero + 1e-9
+      meas tran vvdd_low min v(vvdd) from=$&t_zero to=$&t_settled
+      if peak < $half or t_strobe > 59e-9 or rbl_zero < 0 or old_zero > 1 or abs(supply - $vcorner) > 0.001 or vvdd_strobe < 0 or vvdd_low < 0
+        echo "margin: no strobe, a strobe too late, wrong supply or failed measure in the read of the 0"
         set good = 0
       end
       set v_rbl_zero = "$&rbl_zero"
+      let sag = ($vcorner - vvdd_strobe)*1000
+      set v_vvdd_strobe = "$&sag"
+      let sag = ($vcorner - vvdd_low)*1000
+      set v_vvdd_sag = "$&sag"
       let old_mv = old_zero*1000
       set v_old_zero = "$&old_mv"
       set first = 0
     end
-    if qz > 5
+    if qz > 5 or (qz > $tenth and qz < $q_high)
+      echo "margin: q unresolved in a read of the 0"
       set good = 0
     end
     if qz > $half
@@ -269,21 +320,21 @@ alter vagg dc = $vcorner
 let test = 2*$vnom - $flip0
 set test = "$&test"
 alter vref dc = $test
-tran 20p 57.5n 0 1n
+tran 20p 60n 0 1n
 let qo = 9
 let peak = 0
 let t_one = -1
 let rbl_one = -1
 let pre_one = -1
 let old_one = 9
-meas tran qo find v(q0) at=57.5n
-meas tran peak max v(sa_en) from=52n to=57.5n
+meas tran qo find v(q0) at=60n
+meas tran peak max v(sa_en) from=52n to=60n
 meas tran t_one when v(sa_en)=$half rise=1 from=52n
 meas tran rbl_one find v(rbl0) at=t_one
 meas tran pre_one find v(rbl0) at=52n
 meas tran old_one max v(rwl15) from=52.5n to=57.5n
-if peak < $half or rbl_one < 0 or pre_one < 0 or old_one > 1 or qo > 5
-  echo "margin: no strobe or failed measure in the read of the 1"
+if peak < $half or t_one > 59e-9 or rbl_one < 0 or pre_one < 0 or old_one > 1 or qo > 5 or (qo > $tenth and qo < $q_high)
+  echo "margin: no strobe, a strobe too late, q unresolved or failed measure in the read of the 1"
   set good = 0
 end
 set v_rbl_one = "$&rbl_one"
@@ -316,10 +367,11 @@ if qo < $half
       let mid = ($lo + $hi)/2
       set mid = "$&mid"
       alter vref dc = $mid
-      tran 20p 57.5n 0 1n
+      tran 20p 60n 0 1n
       let qo = 9
-      meas tran qo find v(q0) at=57.5n
-      if qo > 5
+      meas tran qo find v(q0) at=60n
+      if qo > 5 or (qo > $tenth and qo < $q_high)
+        echo "margin: q unresolved in a read of the 1"
         set good = 0
       end
       if qo > $half
@@ -357,6 +409,7 @@ end
 echo "bitline at the strobe: $v_rbl_one V (1, at 50 %), $v_rbl_zero V (0, at 10 %)"
 echo "old row word line while the new row decodes: $v_old_one mV (row 15), $v_old_zero mV (row 0)"
 echo "flip points: $flip0 V (0), $flip1 V (1, resolved $resolved1), nominal vref $vnom V"
+echo "vvdd in the first read of the 0: $v_vvdd_strobe mV below the supply at the strobe, $v_vvdd_sag mV at its lowest in the next 1 ns"
 if $good > 0
   let margin0_mv = ($flip0 - $vnom)*1000
   let read_margin_mv = margin0_mv
@@ -375,9 +428,15 @@ if $good > 0
   let rep_high_v = ($v_rep_high_a + $v_rep_high_b)/2
   let rep_low_v = ($v_rep_low_a + $v_rep_low_b)/2
   let droop_mv = $v_droop_mv
+  let own_write_bracket = own_write
+  let rep_one_v = ($v_rep_one_a + $v_rep_one_b)/2
+  let sn_read_one_v = $v_sn_read
+  let vvdd_strobe_mv = $v_vvdd_strobe
+  let vvdd_sag_mv = $v_vvdd_sag
   print margin0_mv zero_offset_mv
   print read_margin_mv rbl_drop_mv one_below_vref_mv
   print sn_one_v sn_zero_v rep_high_v rep_low_v droop_mv
+  print own_write_bracket rep_one_v sn_read_one_v vvdd_strobe_mv vvdd_sag_mv
 else
   echo "margin: failed write, read, strobe or search, no figure"
 end

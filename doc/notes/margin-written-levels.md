@@ -20,7 +20,7 @@ The levels are read 0.5 ns before the next rising edge, while WBL0 still holds t
 
 A replica strobes earliest when its level is highest and latest when it is lowest. We read each value with the replica at the end of its range that is worst for it:
 
-- For the 1, the replicas of row 0 are at the level that a write at 1.98 V leaves, the highest supply. A supply fall after that write is the case of the replica written from zero, and the next write of the row removes it. Until then the replica strobes early, which shortens the 1's discharge.
+- For the 1, the replicas of row 0 are at the level that a write at 1.98 V leaves, the highest supply. A supply fall after that write is the case of the replica written from zero, and the next write of the row removes it. Until then the replica strobes early, which shortens the 1's discharge. No access leaves the replicas at that level with the data at the corner's, so `own_write_replica=1` reads the 1 against the replicas of its own write instead (design note "Read margin bracket of the 1").
 - For the 0, the replicas of row 15 are a fresh write at the corner's supply, less the droop of 17 us. The refresh row allows 340 cycles (17 us) between writes of a row. The droop comes from a copy of the write device in the deck with WBL and WWL at 0 V, the worst bias, and its storage side held at vdd/2, near a written 1. Its current over 17 us into 3 fF, the smallest storage capacitance the plan allows, gives the droop. A lower replica strobes later, which gives the 0's bitline more time to leak.
 
 The probe current at ss_cold is 0.82 pA, which is the simulator's gmin on the storage junction rather than channel leakage, so the 4.6 mV of droop there is an upper bound. The real droop in 17 us at 0 C is well under 1 mV.
