@@ -173,6 +173,77 @@ The first cut, with every block at transistor level and the array not yet drawn,
      - Expiry at REFRESH_CYCLES - 2, a period of exactly 300 cycles, and 64 in the pattern bench.
      - Row logic_bench: in the reset test's long sleep the timed passes must come exactly one period apart. ``tests/test_sequencer.py`` measures 300 and 64 cycles. A copy of the first cut gave 301.
 
+
+Review of the drawn core
+------------------------
+
+The drawn core, the model and the logic were reviewed with the same method, against the landed design. Each finding is fixed at its cause or shown harmless by a run. "Extracted" means the drawn core from its capacitance extraction with every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD5
+     - The read margin had never been run with samples at the crossings, and its bench failed at fs, 0 C, 1.62 V (-87.0 mV at mean less 3 sigma, the 1 read wrong at nominal vref in 4 of 30 samples). The bench reads the 1 against replicas at the level of a write at 1.98 V and the data 1 at the level of a write at 1.62 V, while the detector's trip follows the P/N ratio and the fs corners strobe earliest.
+     - serious
+     - No circuit change. Every pulse that writes a row's data takes its replica pair through 0 to the same supply's level, and a data 1 written over a higher 1 keeps it, so no access leaves the replicas stronger than the 1 they time (design note "Read margin bracket of the 1", with the access sequences). The row stays on the stricter present bracket at ss_cold. The margin deck takes a switch for the replica of the 1's own write, with the data's droop bound, and reads q at 60 ns with the strobe required by 59 ns (design note "Margin deck reading q before a late strobe").
+     - RD5_RESULTS
+   * - RD8
+     - Skew between the sequencer's row and tog outputs opened two rows. Entering row 15 from row 7 the new line rises in 4 stages and the old falls in 5, and the dummy decode row lagged the slowest line by 41 to 86 ps plus about 0.3 ns of gates. No bench varied the skew, because d_cosim gives every sequencer output one delay.
+     - serious
+     - A skew guard in the timing block: two stages with long NMOS and PMOS (0.42/1.8 and 0.42/0.7 um) and two inverters delay dtog on both edges ahead of the settled latch, 0.78 ns at ff_hot to about 1.6 ns at ss_cold. It moves only the opening of the read word-line enable, not read access. The flow holds every pair of row[3:0] and tog within 0.25 ns by OpenSTA data checks at slow and fast, read by repair after the tree, with plain buf_2 port buffers (design notes "Read enable against sequencer skew" and "Row and tog skew at the sequencer's outputs").
+     - Project rows flow_skew_slow and flow_skew_fast (bench flow): skew 0.171 ns slow and 0.056 ns fast at the 0.25 ns budget (``signoff sim`` on the tree of commit 57225dc with the flow change). ``make skew-sweep`` (skew deck, extracted core): before the guard the first wrong read came with tog 0.7, 0.5 and 0.8 ns early at tt, ff_hot and sf_cold; with it every read is right from -1 to +1 ns at all three, and at ff_hot the reads first go wrong at -1.3 ns and the core's clk may lag by 1.25 ns (0.5 ns before). The first cut of the model bench's read path deck, which read row 15 wrong with row and tog on one step, is traced to reltol 3e-3, not to skew (``signoff/pending``, whole_macro_reltol).
+   * - RD10
+     - The margin bench placed one column and 48 fF for the other 15 strobe loads, so the current of 16 StrongARMs never reached the header, while vref follows vdd and the bitlines precharge to vvdd.
+     - moderate
+     - No change to the bench. A copy with the 15 other columns in place moves the margin by under 5 mV, and vvdd sags 4 to 6 mV less with the real columns than with the capacitor (design note "Strobe current of the other columns in the margin deck").
+     - Copies of the margin deck's samples at ss_cold, extracted core, tree of commit 2c44138 with the bracket switch: the nominal sample and samples 7, 9 and 26 give the same margin with 1 and 16 columns at the 10 mV bisection, and at 2.5 mV sample 7's 1 moves from 158.72 to 160.64 mV and sample 26's 0 stays at 218.75 mV. Not rerun with the skew guard.
+   * - netlist
+     - The replica write bitline carries both replica columns' lines and 36 write drains (two in each of the 16 rows and the two dummy rows) behind a last stage sized like a data bitline's, and each replica must be written from 0 on that load in the first part of the pulse.
+     - minor
+     - None needed. The last stage (always-on NAND2, 0.84 um devices) takes the replica storage nodes below 0 V in every pulse on the extracted load.
+     - Project row replica_written_from_zero (bench replica, ss_cold, extracted): lowest replica node -8.9, -2.2, -3.8 and -2.2 mV in the four pulses against the deck's 0.1 V bound, the replica write bitline low for 5.09 ns of an 18.4 ns pulse, and the replica 10.7 mV below a fresh 1 (``signoff sim`` on commit 57225dc).
+   * - netlist
+     - One replica select device is extracted with its source and drain named the other way round from every data cell's, because it is the mirrored one of the pair.
+     - minor
+     - None needed. The extraction gives the drain and source areas with the names, and the kit's nfet_01v8 sets source junction parameters only (BSIM4 copies them to the drain), with equal nrd and nrs and rdsmod 0, so the device is the same either way round.
+     - ``bench/blocks/replica_orientation.sp``: a replica pair discharging 41.3 fF, named as the data cells and as extracted, falls to half the supply in 2157.34 ps both ways at tt, 2788.03 ps at ss and 1700.36 ps at ff (kit model corners, 25 C, 1.8 V).
+   * - netlist
+     - Each word line carries 20 gates (16 data cells, the replica pair and the two dummy edge columns) and 44 um of line, while the driver comments and the sizing script counted 18 gates on a 3.5 um pitch.
+     - minor
+     - The sizing script counts 20 gates at the drawn 2.2 um pitch. It keeps the same sizes (1 um NMOS, 145 ps estimated WWL edge at ss_cold), and the driver comments give the extracted figures. The benches always had the 20 gates, because the extracted array holds the dummy columns.
+     - wl_driver_edges block deck on the extracted core at the five sign-off corners (``python3 -m tapram.crossings --locked wl_driver_edges``): RWL on 118 to 204 ps and rise 137 to 297 ps, WWL on 114 to 198 ps and rise 138 to 219 ps, worst at ss_cold and sf_cold, every figure within budget.
+
+Review of the plan's second revision
+------------------------------------
+
+The second revision of the plan (the wake from the raw sleep_n, the read handshake, the replica detector, the header and the drawn periphery) was reviewed once more before design. AR2, AR4 and AR5 concern the sleep power at ff_hot, runts on sleep_n and the wake's phase, and are entered here with the work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 30 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR1
+     - Gating every write-back on a strobe in the same cycle would leave a replica pair that powered up near 0 V unwritten for good, because the pair then passes only nA, no strobe fires and no write pulse comes. No access, not even a write, would complete.
+     - serious
+     - Rejected. Every access pulses its row's write word line whatever the strobe, which writes the replica pair. A row's first access after power-up may not strobe, and data is undefined until written after power-up (datasheet, "Cycle rules").
+     - Project row powerup_second_read (bench powerup, the whole macro with the sequencer in Icarus, every replica pair at 0 V): the first access to row 15, a write of a5c3, does not strobe and leaves its replica at 0.841 V (ss_cold) and 0.864 V (fs_hot), 11.1 and 13.5 mV below the fresh data 1 of the same pulse; the second access strobes and reads a5c3 with 0 wrong bits at both corners (``signoff sim`` on commit bed07b2).
+   * - AR3
+     - At the 2.2 um column pitch a 1.4 um wide MIM plate of the sampled reference breaks the kit's MIM spacing (0.84 um between plates) and its 1.34 um clearance to unrelated metal 3.
+     - moderate
+     - Plates staggered in two rows at 4.4 um, or at most 1.36 um wide on one shared metal-3 plate with no metal-3 routing near them.
+     - Open until the column slice is drawn: Magic DRC of the drawn slice (``signoff/pending``).
+
 Results so far
 --------------
 

@@ -24,7 +24,7 @@ A swap returns the old word on dout and stores din in the same cycle, which is t
 
 ### Replica strobe
 
-The sense strobe is not a delay. Each row carries two replica cells on one replica bitline, and the row's own WWL writes them with a 1 (written from a 0 each time) on every access to the row. They therefore have the data cells' write level, age, leakage, process, supply and temperature. The strobe fires all 16 latches when the replica bitline crosses the detector's threshold. The read word line opens only after a dummy decode row has shown that the new address has decoded, so the previous row is never selected.
+The sense strobe is not a delay. Each row carries two replica cells on one replica bitline, and the row's own WWL writes them with a 1 (written from a 0 each time) on every access to the row. They therefore have the data cells' write level, age, leakage, process, supply and temperature. The strobe fires all 16 latches when the replica bitline crosses the detector's threshold. The read word line opens only after a dummy decode row has shown that the new address has decoded and a skew guard of about 1 ns at tt has passed, so the previous row is never selected even with tog 0.75 ns ahead of the row bits at the sequencer's outputs (design note "Read enable against sequencer skew").
 
 ### Power gating
 
@@ -71,7 +71,7 @@ Every pin is in the always-on domain except vref, which feeds the gated columns.
 ### Cycle rules
 
 - addr, din, we, re and sleep_n are sampled at the rising edge of clk. In every bench they change 2 ns after a rising edge and are sampled at the next one. Setup and hold of the sequencer's input flops wait for the flow's timing run (rows `flow_setup_*` and `flow_hold_*`).
-- The read word line of the sampled row reaches 50 % about 2 ns after the edge at tt. dout is valid at most 12 ns after it (row `read_access`), within the same cycle. It is safe to take dout at the next rising edge.
+- The read word line of the sampled row reaches 50 % about 3.4 ns after the edge at tt (access bench). dout is valid at most 12 ns after it (row `read_access`), within the same cycle. It is safe to take dout at the next rising edge.
 - dout changes only on a read or a swap, and holds its value through writes, idle cycles, refresh and sleep.
 - The write pulse starts at the falling edge of clk and is self-timed (at most 20 ns at ss_cold, at least 8 ns at ff_hot).
 - ready falls at the edge that samples sleep_n low. It rises at the edge that samples pgood high after a wake, and the first access may be sampled at the next edge.
@@ -96,7 +96,7 @@ writes                  A0 <- D0        A1 <- M[A1]     A2 <- D2
 access          swap            read            write           idle
 ```
 
-- RWL rises about 2 ns after the edge, dout changes about 6 ns after it, and the write pulse starts at the falling edge (25 ns).
+- RWL rises about 3.4 ns after the edge, dout changes about 5 ns after it, and the write pulse starts at the falling edge (25 ns).
 - An idle cycle with a refresh pass due is used for a refresh row, which does not touch dout.
 
 ### Sleep entry and wake

@@ -50,3 +50,7 @@ The strobe skew is an estimate. The bench puts the strobe on a metal-1 ladder (3
 - The detector switches at 0.41 of vvdd at tt but only 0.30 at sf_cold, where the replica bitline outruns it. Reads are still correct there, but the trip point is not yet the vvdd/2 that the replica scheme assumes.
 - tog is not used inside tapram_timing.
 - The array and column netlists changed while these runs were made, so the bitline figures of different corners come from slightly different versions of those blocks.
+
+## Since the skew guard
+
+The figures above are from the first cut, before the timing block delayed dtog ahead of its latch. The guard adds about 1.0 ns at tt to the time from clk to the new row's RWL (2.31 ns at tt, 3.29 ns at ss_cold, 1.83 ns at ff_hot in timing_read on the extracted core), and moves the strobe by the same amount. The design note "Read enable against sequencer skew" gives the guard and its runs.
