@@ -75,6 +75,8 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 | `make loads` | read bitline and replica bitline loads at the sense inputs, on the extracted core at tt |
 | `make crossings` | each block's shortest deck at the crossings of the specification's ranges (design note "Blocks at the crossings of the specified ranges") |
 | `make sleep-corners` | the sleep_power bench at every corner |
+| `make skew-sweep` | reads of rows 7 and 15 with tog moved against the row bits from -1 to +1 ns at tt, ff_hot and sf_cold, and with the core's clk late at ff_hot, on the extracted core (design note "Read enable against sequencer skew") |
+| `make margin-crossings` | the margin bench in both brackets of the 1 at every corner and the crossings that signoff sim reaches, and 30 samples of the own-write bracket at fs_hot, fs 0 C 1.62 V, sf_cold and ff 70 C 1.62 V (design note "Read margin bracket of the 1"); `JOBS=` sets the cores |
 | `make tables`, `make sizing` | the gm/ID and delay tables, and the sizes that the SPICE comments cite |
 | `make model-records` | the fitted model's records too long for CI: storage-node droop at 0, 25 and 70 C, retention from 0 to 70 C and a long sleep and wake, into build/model/ |
 | `make datasheet-plots` | remakes the datasheet's plots from a signoff run (`DATASHEET_RUN=` its build folder), the header bench and the model's records |
@@ -88,7 +90,7 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 | rtl/ | sequencer.sv, and the real-number model: tapram_core_model.sv (the analog core) and tapram_macro_model.sv (the macro's pins, with the sequencer) |
 | bench/ | ngspice decks, one a bench, with shared parts in bench/include/, block decks in bench/blocks/ and the model's Icarus testbenches in bench/model/ |
 | tapram/ | measurement, stimuli, crossings, tables, sizing, the model's fit, the command benches, the datasheet's tables, area estimate and plots, in Python |
-| flow/ | the synthesis script of the sequencer, and its OpenROAD flow: config.mk, constraint.sdc, post_cts.tcl, sta.tcl and run.py |
+| flow/ | the synthesis script of the sequencer, and its OpenROAD flow: config.mk, constraint.sdc, skew.sdc (the row and tog data checks), post_cts.tcl, sta.tcl and run.py |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest tests, tests/rtl/ for the sequencer's and the logic bench's testbenches, tests/cases/ for the project's own test inputs, tests/faults/ for the planted faults |
 | doc/ | the datasheet, block interfaces, the model, design review, design notes, and the plots |
@@ -100,11 +102,12 @@ While designing, `signoff sim signoff/tapram.toml BENCH --corner tt` runs one be
 - In the access, wake and pattern benches the sequencer is its RTL in Icarus through d_cosim. Its outputs change after the kit flop's clock-to-Q from the kit's Liberty and drive kit buffers at transistor level. The corner is told by its supply, so the skewed corners at 1.62 V take the slow clock-to-Q.
 - The pattern bench runs the sequencer with a 64-cycle refresh period. Its first sleep holds a timed pass with the wake inside it, and its second and third sleeps end with the periphery fully gated, after which every row is read back. The other benches run the product's 300 cycles.
 - The retention bench writes a 1 and a 0 through the real write path at 1.62 V and gates vvdd through the header between reads, which come every 11 us to 55 us, each with the header turned on for it.
-- The margin bench writes both cells and the replica pairs through the real write path, reads the 1 beside a neighbour column writing a 0, and bisects vref to 10 mV for each value.
+- The margin bench writes both cells and the replica pairs through the real write path, reads the 1 beside a neighbour column writing a 0, and bisects vref to 10 mV for each value. It reads the 1 against replicas at the level of a write at 1.98 V, a state that no access leaves and the stricter one (design note "Read margin bracket of the 1"), and takes each decision 8 ns after the clock edge.
 - In the two power benches the synthesized sequencer runs at transistor level beside the macro, driven by the same inputs through bridges of its own, and its supply current is added to the macro's. Joined directly to the macro's nodes it needed about 20 Newton iterations a time point (design note "Whole-macro decks far over their CPU budget").
 - The model bench fits the real-number model at each corner from three decks of its own on the extracted array (bitline loads, a read path cut from the access deck's circuit, and one extracted cell for read current, storage capacitance and leakage at 0, 25 and 70 C), runs the model in Icarus, and compares its read access with the read path deck's (doc/model.md).
 - The logic bench runs the sequencer's RTL around the macro model with a seeded host and a scoreboard (a plain memory, every row's age, dout through every sleep, ready), and the reset test on the RTL and the synthesized netlist from named power-up states. The whole-macro benches start the sequencer's refresh row at row 0 through bench/include/sequencer_cosim.sv, because that flop has no reset.
-- The flow bench runs the stock OpenROAD flow on the sequencer (sky130hd, CORNERS slow and fast, 2 threads) and times the routed result in OpenSTA one Liberty corner at a time, with a 5 % derate.
+- The flow bench runs the stock OpenROAD flow on the sequencer (sky130hd, CORNERS slow and fast, 2 threads) and times the routed result in OpenSTA one Liberty corner at a time, with a 5 % derate. Data checks hold every pair of row[3:0] and tog within 0.25 ns, and repair after the clock tree sees them.
+- The powerup bench runs the whole macro from the power-up wake with every replica pair at 0 V, writes row 15 and reads it in the next cycle.
 - Every deck uses the KLU solver, and ngspice runs in its HSPICE mode (`set ngbehavior=hs`), which loads the kit's binned transistor models several times faster with the same figures. The access, wake, pattern and power decks also set reltol 3e-3, vntol 0.1 mV, abstol 0.1 nA and device bypass, which moved read access at tt from 1.577 ns (CI run of commit aba2573) to 1.605 ns (CI run of commit 9a257b4). The margin and retention decks set vntol 0.1 mV and keep bypass off (design note "Whole-macro decks far over their CPU budget").
 
 ## Bench CPU
