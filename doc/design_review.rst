@@ -192,7 +192,7 @@ The drawn core, the model and the logic were reviewed with the same method, agai
      - The read margin had never been run with samples at the crossings, and its bench failed at fs, 0 C, 1.62 V (-87.0 mV at mean less 3 sigma, the 1 read wrong at nominal vref in 4 of 30 samples). The bench reads the 1 against replicas at the level of a write at 1.98 V and the data 1 at the level of a write at 1.62 V, while the detector's trip follows the P/N ratio and the fs corners strobe earliest.
      - serious
      - No circuit change. Every pulse that writes a row's data takes its replica pair through 0 to the same supply's level, and a data 1 written over a higher 1 keeps it, so no access leaves the replicas stronger than the 1 they time (design note "Read margin bracket of the 1", with the access sequences). The row stays on the stricter present bracket at ss_cold. The margin deck takes a switch for the replica of the 1's own write, with the data's droop bound, and reads q at 60 ns with the strobe required by 59 ns (design note "Margin deck reading q before a late strobe").
-     - RD5_RESULTS
+     - Row read_margin at ss_cold on the present bracket: 169.1 mV at mean less 3 sigma over 30 samples, lowest 163.3 mV (``signoff sim`` on commit 1e1523d). ``make margin-crossings``, own-write bracket, 30 samples each: 219.6 mV at fs_hot, 220.5 mV at fs 0 C 1.62 V, 210.8 mV at sf_cold and 236.8 mV at ff 70 C 1.62 V; nominal runs in both brackets at tt, ss_cold, ff_hot, sf_cold, fs_hot, ff 0 C 1.98 V and sf 70 C give 235 to 275 mV, and the present bracket gives 51.8 mV at fs 0 C 1.62 V, its only margin set by the 1 (design note "Read margin bracket of the 1"). Crossings with R and C against the devices ran with the corner's R and C (``signoff/pending``).
    * - RD8
      - Skew between the sequencer's row and tog outputs opened two rows. Entering row 15 from row 7 the new line rises in 4 stages and the old falls in 5, and the dummy decode row lagged the slowest line by 41 to 86 ps plus about 0.3 ns of gates. No bench varied the skew, because d_cosim gives every sequencer output one delay.
      - serious

@@ -65,14 +65,17 @@ Margin bench on the extracted core, other blocks from their schematics, nominal 
 
 At ff_hot and ff_hot at 0 C both brackets read with the same replicas, because both writes are at 1.98 V there. The own-write column then differs only by the data's droop bound. The same target on the tree of commit 2c44138, before the skew guard and with the read window at 57.5 ns, gave the same margins in every run and data 1 distances within 10.6 mV of these.
 
-Samples, own-write bracket, 30 each (`make margin-crossings-sampled`):
+Samples, 30 each, own-write bracket at the four places that `make margin-crossings-sampled` runs, and the read_margin row's own run at ss_cold in the present bracket for comparison. These are `signoff sim signoff/tapram.toml margin` runs with the same arguments as the target, into build/final_margin/ (the ff 1.62 V one with -j 3), on the tree of commit 1e1523d, summarized by `python3 -m tapram.margin_summary`:
 
-| Corner or crossing | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Lowest sample (mV) | Lowest data 1 below vref (mV) |
-|---|---|---|---|---|---|
-| fs_hot | not run yet | | | | |
-| fs_hot at 0 C | not run yet | | | | |
-| sf_cold | not run yet | | | | |
-| ff_hot at 1.62 V | not run yet | | | | |
+| Corner or crossing | Bracket | Mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Lowest sample (mV) | Lowest data 1 below vref (mV) |
+|---|---|---|---|---|---|---|
+| fs_hot | own write | 256.7 | 12.3 | 219.6 | 235.0 (sample 22) | 429.8 |
+| fs_hot at 0 C | own write | 253.7 | 11.1 | 220.5 | 235.0 (sample 22) | 358.7 |
+| sf_cold | own write | 247.7 | 12.3 | 210.8 | 225.0 (sample 22) | 871.9 |
+| ff_hot at 1.62 V | own write | 277.7 | 13.6 | 236.8 | 255.0 (sample 22) | 604.5 |
+| ss_cold (row read_margin) | present | 227.0 | 19.3 | 169.1 | 163.3 (sample 17) | 148.6 |
+
+Every place clears 50 mV at mean less 3 sigma by at least 119 mV, so no case becomes a row. In the own-write bracket the 0 sets the margin in every sample; the 1 is at least 358.7 mV below vref at the strobe.
 
 The present bracket's samples were not run here. At fs, 0 C, 1.62 V its nominal sample already leaves the data 1 only 70.5 mV below vref, against 582.3 mV with the own-write bracket.
 
@@ -89,5 +92,5 @@ The strobe comes 0.3 to 0.4 ns later, and neither value loses margin at the benc
 
 ## Open points
 
-- The sampled runs above have not been taken on the timing block of commit 6af7e94.
-- On that timing block the 0's strobe at ss_cold crosses half the supply at 57.43 ns on the nominal sample, 1.6 ns inside the deck's 59 ns limit. The 30 samples of the row have not been run on it.
+- The crossings whose R and C go against the devices (ss with R and C low, ff with R and C high) are run with the named corner's R and C, because `signoff sim` takes them from the corner. A lower MIM capacitance lightens the replica bitline's 11.4 fF load, so ss with R and C low would strobe earlier than ss_cold. It is listed in signoff/pending.
+- The present bracket was sampled at ss_cold alone, as its row asks.
