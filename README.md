@@ -23,36 +23,38 @@ tapram is a 16 x 16 three-transistor gain-cell eDRAM hard macro on SKY130. It is
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 485235f, unless the row says otherwise. Both configurations ended in SIGNOFF PASS. In signoff/tapram.toml every analog bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer. The datasheet, doc/datasheet.md, gives every row at every corner, the power in every mode, the model's figures and the area.
+Every figure below comes from `.ci/run` on a clean clone of commit 9a186d5, unless the row says otherwise. Both configurations ended in SIGNOFF PASS. In signoff/tapram.toml every analog bench simulates the drawn core from its extraction (capacitance, with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's table calls these rows "met on the schematic" because only the core is drawn. The worst corner is over tt, ss_cold, ff_hot, sf_cold and fs_hot unless the row names fewer. The datasheet, doc/datasheet.md, gives every row at every corner, the power in every mode, the model's figures and the area.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Read access, 50 % RWL to valid dout | at most 12 ns | 1.61 ns | 3.52 ns at ss_cold | met, extracted core |
-| Wake-up from a gated periphery | at most 300 ns | 151.7 ns | 204.1 ns at ss_cold | met, extracted core |
+| Read access, 50 % RWL to valid dout | at most 12 ns | 1.60 ns | 3.52 ns at ss_cold | met, extracted core |
+| Wake-up from a gated periphery | at most 300 ns | 152.7 ns | 205.7 ns at ss_cold | met, extracted core |
 | Pattern bit errors, 768 bits a corner | 0 | 0 | 0 at every corner, 768 bits each, two gated wakes | met, extracted core |
-| Active power, one swap a cycle | at most 200 uW | 165.1 uW | tt only | met, extracted core |
-| Sleep power | at most 15 uW | 11.78 uW | tt only | met, extracted core |
-| Header start-up | at most 300 ns | 9.6 ns | 13.3 ns at ss_cold | met, extracted core |
-| Read margin, mean less 3 sigma over 30 samples | at least 50 mV | | 164.3 mV at ss_cold (mean 225.2 mV, sigma 20.3 mV, lowest sample 157.0 mV) | met, extracted core |
+| Active power, one swap a cycle | at most 200 uW | 166.0 uW | tt only | met, extracted core |
+| Sleep power | at most 15 uW | 11.86 uW | tt only | met, extracted core |
+| Header start-up | at most 300 ns | 9.7 ns | 13.4 ns at ss_cold | met, extracted core |
+| Read margin, mean less 3 sigma over 30 samples | at least 50 mV | | 169.1 mV at ss_cold (mean 227.0 mV, sigma 19.3 mV, lowest sample 163.3 mV) | met, extracted core |
 | Retention, ff_hot at 1.62 V, 10 samples | at least 20 us | | 55 us in every sample, the end of the bench | met, extracted core |
-| Wake-up, stretch | at most 150 ns | 151.7 ns | 204.1 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
+| Wake-up, stretch | at most 150 ns | 152.7 ns | 205.7 ns at ss_cold | missed (stretch), out of reach with a synchronous sleep_n |
 | Retention, stretch | at least 50 us | | 55 us in every sample | met (stretch), extracted core |
-| Model read access against transistors | at most 15 % | 4.04 % | 11.53 % at ss_cold | met, model against the model bench's own transistor read, extracted core |
+| Model read access against transistors | at most 15 % | 4.42 % | 9.93 % at ss_cold | met, model against the model bench's own transistor read, extracted core |
 | Logic bench failures | 0 | 0 | RTL around the macro model, in Icarus | met |
 | Outputs unknown after the power-up wake | 0 | 0 | RTL and synthesized netlist, 14 power-up states, in Icarus | met |
 | Sequencer route DRC violations, stock OpenROAD flow | 0 | 0 | routed sequencer | met |
-| Sequencer setup and hold slack, slow, 5 % derate | at least 0 ns | 22.03 ns, 0.794 ns | ss_n40C_1v60 and ss_100C_1v60 | met, routed sequencer |
-| Sequencer setup and hold slack, fast, 5 % derate | at least 0 ns | 24.15 ns, 0.254 ns | ff_n40C_1v95 and ff_100C_1v95 | met, routed sequencer |
-| Project row: model retention at ff_hot, 1.62 V writes | at least 20 us | | 18.8 ms | met, model fitted on the extracted cell |
+| Sequencer setup and hold slack, slow, 5 % derate | at least 0 ns | 22.02 ns, 0.834 ns | ss_n40C_1v60 and ss_100C_1v60 | met, routed sequencer |
+| Sequencer setup and hold slack, fast, 5 % derate | at least 0 ns | 24.15 ns, 0.260 ns | ff_n40C_1v95 and ff_100C_1v95 | met, routed sequencer |
+| Project row: model retention at ff_hot, 1.62 V writes | at least 20 us | | 18.7 ms | met, model fitted on the extracted cell |
 | Project row: storage node capacitance at ss_cold | at least 3 fF | | 4.66 fF | met, extracted cell |
 | Project row: replica node above a fresh 1, from a 1.98 V start | at most 20 mV | | -10.7 mV at ss_cold | met, extracted core |
 | Project row: oldest row under short sleeps and sparse accesses | at most 340 cycles | 304 cycles | RTL in Icarus | met |
+| Project row: bits wrong at a row's second access after power-up, replica pair from 0 V | 0 | | 0 at ss_cold and fs_hot | met, extracted core |
+| Project rows: row and tog data check slack at a 0.25 ns skew budget, slow and fast, 5 % derate | at least 0 ns | | 0.079 ns slow, 0.194 ns fast | met, routed sequencer |
 
-The drawn core, `signoff run signoff/tapram_array.toml` in the same CI run, ends in SIGNOFF PASS: Magic DRC clean, netgen LVS matched, and read access with the core extracted 1.78 ns at tt, 3.81 ns at ss_cold and 1.18 ns at ff_hot (at most 12 ns; that configuration also extracts the kit cells of the dout path). Its planted layout fault, a replica cell that is not mirrored, fails LVS as it should. The macro's three planted faults are caught in the same run: a replica written 1 over 1 fails the replica row, a storage gate drawn at the minimum length leaves 1.82 fF on the storage node and fails row model_storage, and a refresh row cleared at every wake gives 183 failures in the logic bench.
+The drawn core, `signoff run signoff/tapram_array.toml` in the same CI run, ends in SIGNOFF PASS: Magic DRC clean, netgen LVS matched, and read access with the core extracted 1.77 ns at tt, 3.81 ns at ss_cold and 1.17 ns at ff_hot (at most 12 ns; that configuration also extracts the kit cells of the dout path). Its planted layout fault, a replica cell that is not mirrored, fails LVS as it should. The macro's three planted faults are caught in the same run: a replica written 1 over 1 fails the replica row, a storage gate drawn at the minimum length leaves 1.82 fF on the storage node and fails row model_storage, and a refresh row cleared at every wake gives 183 failures in the logic bench.
 
 The core is 44.0 x 55.34 um, 2,435 um², or 9.51 um² a bit with its replica pairs and precharge row (tapram_array.area_um2, 2,434.96 um², from the lvs check of the same CI run; 256 bits). doc/tapram_array_layout.png is drawn from the GDS by `make plot`.
 
-The active figure includes 27.1 uW of the synthesized sequencer. The sleep figure is one 16-row pass (121.3 pJ, 16 refresh pulses counted) and one header turn-on (9.2 pJ) every 15 us, plus 3.08 uW of gated power, of which the sequencer's clocking is 2.88 uW. The sleep power at the other corners (`make sleep-corners`, schematic, before the core was extracted) is in the design note "Sleep power at every corner", and the ff_hot figure, 25.3 uW, is in signoff/pending.
+The active figure includes 27.1 uW of the synthesized sequencer. The sleep figure is one 16-row pass (122.2 pJ, 16 refresh pulses counted) and one header turn-on (9.3 pJ) every 15 us, plus 3.09 uW of gated power, of which the sequencer's clocking is 2.88 uW. The sleep power at the other corners (`make sleep-corners`, schematic, before the core was extracted) is in the design note "Sleep power at every corner", and the ff_hot figure, 25.3 uW, is in signoff/pending.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Open items, and the stretch row that is missed, are listed in `signoff/pending`, which CI prints.
 
@@ -129,3 +131,5 @@ Single-thread ngspice analysis time of each bench, from the logs of the CI run o
 The sign-off CPU that CI prints, user and system time of each `signoff run` with every ngspice, Magic and netgen process that it waited for: tapram 336.5 CPU-minutes, tapram_array 10.2, total 346.7 CPU-minutes. The whole CI run took 52.4 minutes of wall time on 8 cores (04:20 to 05:12 UTC), of which the spec check of tapram took 47.1. Of the 336.5 minutes, 310.7 are ngspice analysis: the five pattern runs 125.4 and the 30 margin samples 87.6. That is still over the sign-off run's budget of 200 CPU-minutes and the 30 minutes the specification aims at; at this CPU total a 2-core machine would need about 173 minutes, over the 120-minute limit of a CI run. It stands in signoff/pending with its attempts (design note "Whole-macro decks far over their CPU budget"). The CI run of commit 0682999 took the same iterations in every deck listed above and printed 381.4 CPU-minutes (tapram 367.5, tapram_array 13.9) in 58.6 minutes of wall time; the analysis times of the same decks differed by up to 24 %, which is the load of the machine, not the decks.
 
 The CI run of commit 485235f, which adds the model, logic and flow benches and their faults, printed tapram 335.8, tapram_array 8.6, total 344.4 CPU-minutes, in 51 minutes of wall time (09:06 to 09:57 UTC), of which the spec check of tapram took 44.9 minutes. Its new command benches took, by the times of the files in their run folders, about 115 s for the model bench at tt (three ngspice decks and the Icarus runs), 58 s for the logic bench and 82 s for the flow (two threads). The per-deck table above was not remade from this run.
+
+The CI run of commit 9a186d5, which adds the powerup bench, the skew guard and the flow's data checks, printed tapram 388.0, tapram_array 11.5, total 399.5 CPU-minutes, in 62 minutes of wall time (03:16 to 04:18 UTC). The powerup bench took 373 s of analysis at its two corners. The pattern deck at tt took 169,294 iterations, 6 % more than in the table above, while its analysis time rose 22 % to 1,828 s; active_power and sleep_power rose by 21 and 22 % with about as few more iterations, which is the machine's load more than the decks. At this total a 2-core machine would need about 200 minutes.

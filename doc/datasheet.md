@@ -2,7 +2,7 @@
 
 tapram is a 256-bit (16 words of 16 bits) three-transistor gain-cell eDRAM hard macro on SKY130 at 1.8 V. It is built as the tap buffer of a channel-folded FIR filter, one word a channel, and is clocked at 20 MHz with one access a cycle. Between bursts its periphery is power-gated, and an always-on sequencer keeps the data refreshed.
 
-Every figure in this datasheet names the run that made it. Unless a line says otherwise, it comes from the clean-clone CI run of commit 485235f (`signoff run` on both configurations, both ending in SIGNOFF PASS). In that run every bench of the macro simulates the drawn core from its extraction (capacitance with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's own table calls these figures "schematic" because its configuration of kind models names no layout for the other blocks. This datasheet calls them "extracted core, other blocks schematic".
+Every figure in this datasheet names the run that made it. Unless a line says otherwise, it comes from the clean-clone CI run of commit 485235f, and the tables under "Specification" from that of commit 9a186d5 (`signoff run` on both configurations, both ending in SIGNOFF PASS). In that run every bench of the macro simulates the drawn core from its extraction (capacitance with coupling) and every other block from its schematic, with junction areas and estimated wire loads. signoff's own table calls these figures "schematic" because its configuration of kind models names no layout for the other blocks. This datasheet calls them "extracted core, other blocks schematic".
 
 ## Operation
 
@@ -118,41 +118,44 @@ pgood   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____________________/~~~~~~~~~~~~~~~
 - P is the edge that samples pgood high. iso falls and ready rises there, the clock-low half of that cycle precharges the bitlines, and the first access is sampled at P+1.
 - A wake inside a timed pass abandons it at once. The cycle already started finishes its write-back.
 
-From sleep_n rising to the first correct dout (row `wakeup`) took 151.7 ns at tt and 204.1 ns at ss_cold, of which ready rose after 97.9 ns and 147.9 ns (bench wake). The host should raise sleep_n about 300 ns before the first access it needs, or wait for ready.
+From sleep_n rising to the first correct dout (row `wakeup`) took 152.7 ns at tt and 205.7 ns at ss_cold, of which ready rose after 97.9 ns and 147.9 ns (bench wake, CI run of commit 9a186d5). The host should raise sleep_n about 300 ns before the first access it needs, or wait for ready.
 
 ## Specification
 
 The tables below are made by the generator from signoff's own values and tables. The Source column says what was simulated. signoff's word for the status is kept, with "pending" added where the row is listed in signoff/pending. The second table of each configuration gives each row's meaning as the limits file words it, and the third every figure that a bench printed at a corner, including figures that no row judges.
 
-<!-- GENERATED: python3 -m tapram.datasheet build/signoff/tapram/spec/values.csv build/signoff/tapram_array/spec/values.csv --figures, from the clean-clone CI run of commit 485235f -->
+<!-- GENERATED: python3 -m tapram.datasheet build/signoff/tapram/spec/values.csv build/signoff/tapram_array/spec/values.csv --figures, from the clean-clone CI run of commit 9a186d5 -->
 ### tapram
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Worst | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `read_access` | at most 12 ns | 1.605 | 3.52 | 1.068 | 2.197 | 2.496 | 3.52 at ss_cold | extracted core, other blocks schematic | met |
-| `wakeup` | at most 300 ns | 151.7 | 204.1 | 151 | 152.8 | 203.2 | 204.1 at ss_cold | extracted core, other blocks schematic | met |
+| `read_access` | at most 12 ns | 1.601 | 3.519 | 1.07 | 2.191 | 2.455 | 3.519 at ss_cold | extracted core, other blocks schematic | met |
+| `wakeup` | at most 300 ns | 152.7 | 205.7 | 151.8 | 154 | 204.4 | 205.7 at ss_cold | extracted core, other blocks schematic | met |
 | `retention` | at least 20 us |  |  | 55 (vdd=1.62, 10 samples, all 55) |  |  | 55 at ff_hot | extracted core, other blocks schematic | met |
-| `read_margin` | at least 50 mV |  | 164.3 (mean less 3 sigma, 30 samples) |  |  |  | 164.3 at ss_cold | extracted core, other blocks schematic | met |
+| `read_margin` | at least 50 mV |  | 169.1 (mean less 3 sigma, 30 samples) |  |  |  | 169.1 at ss_cold | extracted core, other blocks schematic | met |
 | `pattern_tt` | at most 0 bits | 0 |  |  |  |  | 0 at tt | extracted core, other blocks schematic | met |
 | `pattern` | at most 0 bits | 0 | 0 | 0 | 0 | 0 | 0 at tt | extracted core, other blocks schematic | met |
 | `pattern_bits` | at least 768 bits | 768 | 768 | 768 | 768 | 768 | 768 at tt | extracted core, other blocks schematic | met |
-| `active_power` | at most 200 uW | 165.1 |  |  |  |  | 165.1 at tt | extracted core, other blocks schematic | met |
-| `sleep_power` | at most 15 uW | 11.78 |  |  |  |  | 11.78 at tt | extracted core, other blocks schematic | met |
-| `header_startup` | at most 300 ns | 9.604 | 13.3 | 7.684 | 12.63 | 10.44 | 13.3 at ss_cold | extracted core, other blocks schematic | met |
-| `model_access` | at most 15 % | 4.042 | 11.53 | 3.843 | 11.15 | 4.483 | 11.53 at ss_cold | extracted core, other blocks schematic | met |
+| `active_power` | at most 200 uW | 166 |  |  |  |  | 166 at tt | extracted core, other blocks schematic | met |
+| `sleep_power` | at most 15 uW | 11.86 |  |  |  |  | 11.86 at tt | extracted core, other blocks schematic | met |
+| `header_startup` | at most 300 ns | 9.703 | 13.43 | 7.746 | 12.77 | 10.54 | 13.43 at ss_cold | extracted core, other blocks schematic | met |
+| `model_access` | at most 15 % | 4.417 | 9.927 | 3.512 | 8.594 | 3.496 | 9.927 at ss_cold | extracted core, other blocks schematic | met |
 | `logic_bench` | at most 0 | 0 |  |  |  |  | 0 at tt | sequencer RTL in Icarus | met |
 | `logic_reset` | at most 0 | 0 |  |  |  |  | 0 at tt | sequencer RTL in Icarus | met |
 | `flow_violations` | at most 0 | 0 |  |  |  |  | 0 at tt | sequencer routed with the stock flow | met |
-| `flow_setup_slow` | at least 0 ns | 22.03 |  |  |  |  | 22.03 at tt | sequencer routed with the stock flow | met |
-| `flow_hold_slow` | at least 0 ns | 0.794 |  |  |  |  | 0.794 at tt | sequencer routed with the stock flow | met |
+| `flow_setup_slow` | at least 0 ns | 22.02 |  |  |  |  | 22.02 at tt | sequencer routed with the stock flow | met |
+| `flow_hold_slow` | at least 0 ns | 0.834 |  |  |  |  | 0.834 at tt | sequencer routed with the stock flow | met |
 | `flow_setup_fast` | at least 0 ns | 24.15 |  |  |  |  | 24.15 at tt | sequencer routed with the stock flow | met |
-| `flow_hold_fast` | at least 0 ns | 0.254 |  |  |  |  | 0.254 at tt | sequencer routed with the stock flow | met |
+| `flow_hold_fast` | at least 0 ns | 0.26 |  |  |  |  | 0.26 at tt | sequencer routed with the stock flow | met |
 | `retention_stretch` | at least 50 us |  |  | 55 (vdd=1.62, 10 samples, all 55) |  |  | 55 at ff_hot | extracted core, other blocks schematic | met (stretch) |
-| `wakeup_stretch` | at most 150 ns | 151.7 | 204.1 | 151 | 152.8 | 203.2 | 204.1 at ss_cold | extracted core, other blocks schematic | missed (stretch) |
+| `wakeup_stretch` | at most 150 ns | 152.7 | 205.7 | 151.8 | 154 | 204.4 | 205.7 at ss_cold | extracted core, other blocks schematic | missed (stretch) |
 | `replica_written_from_zero` | at most 20 mV |  | -10.69 |  |  |  | -10.69 at ss_cold | extracted core, other blocks schematic | met |
-| `model_retention` | at least 20 us |  |  | 18760 |  |  | 18760 at ff_hot | extracted core, other blocks schematic | met |
+| `powerup_second_read` | at most 0 bits |  | 0 |  |  | 0 | 0 at ss_cold | extracted core, other blocks schematic | met |
+| `model_retention` | at least 20 us |  |  | 18690 |  |  | 18690 at ff_hot | extracted core, other blocks schematic | met |
 | `model_storage` | at least 3 fF |  | 4.664 |  |  |  | 4.664 at ss_cold | extracted core, other blocks schematic | met |
 | `refresh_row_age` | at most 340 cycles | 304 |  |  |  |  | 304 at tt | sequencer RTL in Icarus | met |
+| `flow_skew_slow` | at least 0 ns | 0.079 |  |  |  |  | 0.079 at tt | sequencer routed with the stock flow | met |
+| `flow_skew_fast` | at least 0 ns | 0.194 |  |  |  |  | 0.194 at tt | sequencer routed with the stock flow | met |
 
 | Row | Meaning |
 |---|---|
@@ -177,42 +180,49 @@ The tables below are made by the generator from signoff's own values and tables.
 | `retention_stretch` | Retention of a stored 1 and a stored 0 written at 1.62 V (extracted cell) (stretch) |
 | `wakeup_stretch` | Wake-up, sleep_n rising to first correct read, periphery fully gated (stretch) |
 | `replica_written_from_zero` | Replica storage node above a freshly written 1 after each write pulse, from a 1.98 V start |
+| `powerup_second_read` | Bits read wrong by a row's second access after power-up, its replica pair started at 0 V |
 | `model_retention` | Retention of the fitted core model, a 1 and a 0 written at 1.62 V (extracted cell) |
 | `model_storage` | Storage node capacitance of the extracted cell over the droop of a written 1 |
 | `refresh_row_age` | Oldest row under repeated short sleeps, one-cycle wakes and sparse accesses (17 us at 20 MHz) |
+| `flow_skew_slow` | Sequencer row and tog data check slack at a 0.25 ns skew budget, slow corner, 5% derate |
+| `flow_skew_fast` | Sequencer row and tog data check slack at a 0.25 ns skew budget, fast corner, 5% derate |
 
 | Bench | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| access | `t_access_ns` | 1.605 | 3.52 | 1.068 | 2.197 | 2.496 |
-| active_power | `p_sequencer_active_uw` | 27.07 |  |  |  |  |
-| active_power | `p_active_uw` | 165.1 |  |  |  |  |
-| header | `t_startup_ns` | 9.604 | 13.3 | 7.684 | 12.63 | 10.44 |
-| header | `t_pgood_ns` | 40.58 | 65.54 | 31.56 | 48.27 | 51.8 |
-| header | `i_inrush_ma` | 0.5179 | 0.2847 | 0.8398 | 0.2756 | 0.5474 |
-| pattern | `wwl_at_wbl_rise_mv` | 9.86 | 7.29 | 11.27 | 7.6 | 7.54 |
+| access | `t_access_ns` | 1.601 | 3.519 | 1.07 | 2.191 | 2.455 |
+| active_power | `p_sequencer_active_uw` | 27.1 |  |  |  |  |
+| active_power | `p_active_uw` | 166 |  |  |  |  |
+| header | `t_startup_ns` | 9.703 | 13.43 | 7.746 | 12.77 | 10.54 |
+| header | `t_pgood_ns` | 40.66 | 65.54 | 31.56 | 48.27 | 51.8 |
+| header | `i_inrush_ma` | 0.5265 | 0.2859 | 0.8402 | 0.2753 | 0.5393 |
+| pattern | `wwl_at_wbl_rise_mv` | 9.34 | 7.31 | 11.59 | 7.64 | 7.17 |
 | pattern | `timed_passes` | 1 | 1 | 1 | 1 | 1 |
 | pattern | `wakes_in_pass` | 1 | 1 | 1 | 1 | 1 |
 | pattern | `gated_wakes` | 2 | 2 | 2 | 2 | 2 |
 | pattern | `bits_checked` | 768 | 768 | 768 | 768 | 768 |
 | pattern | `bit_errors` | 0 | 0 | 0 | 0 | 0 |
+| powerup | `replica_start_mv` |  | -48.85 |  |  | -54.79 |
+| powerup | `replica_written_v` |  | 0.8403 |  |  | 0.8636 |
+| powerup | `replica_below_fresh_one_mv` |  | 10.99 |  |  | 14.12 |
+| powerup | `read_errors` |  | 0 |  |  | 0 |
 | replica | `replica_gap_mv` |  | -10.69 |  |  |  |
-| replica | `replica_growth_mv` |  | -0.4146 |  |  |  |
+| replica | `replica_growth_mv` |  | -0.4147 |  |  |  |
 | sleep_power | `pass_pulses` | 16 |  |  |  |  |
-| sleep_power | `e_pass_pj` | 121.3 |  |  |  |  |
-| sleep_power | `e_turn_on_pj` | 9.154 |  |  |  |  |
-| sleep_power | `p_gated_uw` | 3.081 |  |  |  |  |
-| sleep_power | `p_sequencer_gated_uw` | 2.878 |  |  |  |  |
-| sleep_power | `p_sleep_uw` | 11.78 |  |  |  |  |
-| wake | `vvdd_gated_mv` | 0.91 | 1.2 | 11.33 | 0.82 | 3.31 |
-| wake | `wbl_gated_drop_mv` | 0 | -0.01 | 0 | -0.01 | 0 |
+| sleep_power | `e_pass_pj` | 122.2 |  |  |  |  |
+| sleep_power | `e_turn_on_pj` | 9.339 |  |  |  |  |
+| sleep_power | `p_gated_uw` | 3.093 |  |  |  |  |
+| sleep_power | `p_sequencer_gated_uw` | 2.884 |  |  |  |  |
+| sleep_power | `p_sleep_uw` | 11.86 |  |  |  |  |
+| wake | `vvdd_gated_mv` | 0.88 | 1.05 | 11.18 | 0.78 | 3.31 |
+| wake | `wbl_gated_drop_mv` | 0.01 | 0 | 0 | 0 | 0 |
 | wake | `t_ready_ns` | 97.92 | 147.9 | 97.93 | 97.92 | 147.9 |
-| wake | `t_wake_ns` | 151.7 | 204.1 | 151 | 152.8 | 203.2 |
+| wake | `t_wake_ns` | 152.7 | 205.7 | 151.8 | 154 | 204.4 |
 
 ### tapram_array
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `read_access` | at most 12 ns | 1.785 | 3.809 | 1.184 | 3.809 at ss_cold | extracted core and kit cells | met |
+| `read_access` | at most 12 ns | 1.774 | 3.812 | 1.174 | 3.812 at ss_cold | extracted core and kit cells | met |
 
 | Row | Meaning |
 |---|---|
@@ -220,15 +230,15 @@ The tables below are made by the generator from signoff's own values and tables.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| access | `t_access_ns` | 1.785 | 3.809 | 1.184 |
+| access | `t_access_ns` | 1.774 | 3.812 | 1.174 |
 <!-- END GENERATED -->
 
 Notes on the rows:
 
 - The tapram_array configuration extracts the kit cells of the dout path (buffer, isolation cell, latch) as well as the core, which adds 0.12 to 0.29 ns to read access against the tapram configuration.
-- `read_margin` is the mean less 3 sigma over 30 mismatch samples at ss_cold. The mean plus 3 sigma was 286.0 mV, and the lowest sample 157.0 mV (margin bench logs of the same run).
+- `read_margin` is the mean less 3 sigma over 30 mismatch samples at ss_cold. The mean plus 3 sigma was 285.0 mV, and the lowest sample 163.3 mV (margin bench logs of the CI run of commit 9a186d5).
 - `retention` holds in every sample to 55 us, the end of the bench, so 55 us is a lower bound, not the retention time.
-- `wakeup_stretch` (at most 150 ns) is missed at every corner, by 1.0 ns at ff_hot and 54.1 ns at ss_cold. It is out of reach with a synchronous sleep_n, because the edge that samples sleep_n, the header's start-up, the edge that samples pgood and one precharge cycle come before the first access. It is printed and gates nothing.
+- `wakeup_stretch` (at most 150 ns) is missed at every corner, by 1.8 ns at ff_hot and 55.7 ns at ss_cold (CI run of commit 9a186d5). It is out of reach with a synchronous sleep_n, because the edge that samples sleep_n, the header's start-up, the edge that samples pgood and one precharge cycle come before the first access. It is printed and gates nothing.
 - `model_access` compares the real-number model, fitted at the corner, with the model bench's own transistor read (extracted core, other blocks schematic). `model_retention` and `model_storage` are figures of the model and of its fit on the extracted cell. See "Model" below.
 - `logic_bench` and `logic_reset` run the sequencer's RTL, and the reset test also its synthesized netlist, in Icarus. The flow rows come from OpenSTA on the sequencer routed by the stock OpenROAD flow. See "Sequencer" below.
 - `active_power` and `sleep_power` are specified at tt only, and signoff runs them there alone. The other corners are in "Power" below.
@@ -357,7 +367,7 @@ The storage node of a stored 1 and a stored 0, each written at 1.62 V, against t
 - There is no ECC or parity.
 - No pin is 3.3 V tolerant. Every pin is a 1.8 V core pin, and the macro has no I/O cells. A 3.3 V-tolerant variant is later work.
 - The depth is 16 words. A 64-tap depth for higher-order filters is later work.
-- Wake is synchronous. sleep_n is sampled by clk, so the clock must run to wake the macro, and a wake takes up to 204 ns. An asynchronous start of the header from sleep_n, which the 150 ns stretch row would need, is not built.
+- Wake is synchronous. sleep_n is sampled by clk, so the clock must run to wake the macro, and a wake takes up to 206 ns (CI run of commit 9a186d5). An asynchronous start of the header from sleep_n, which the 150 ns stretch row would need, is not built.
 - The clock must also run in sleep, because the refresh timer counts clk. With clk stopped no refresh runs, and the data is held only as long as the cells retain it (row `retention`: at least 20 us at ff_hot, and 55 us in every sample, the end of the bench).
 - Only 20 MHz was run. Every bench uses a 50 ns cycle with a 50 % duty, and the write pulse and the refresh period (300 cycles) assume it.
 - Only one vref offset (vdd - 200 mV) and one dout load (20 fF) were run.
